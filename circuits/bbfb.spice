@@ -3,13 +3,13 @@
 .subckt bbfb vss mixp mixn vref inp inn out
 
 * input resistors, 5.1 MOhm, for a transimpedance near 8.2 MOhm with the mixer loads
-xrin1 mixp inn vss sky130_fd_pr__res_high_po_0p35 l=4858
-xrin2 mixn inp vss sky130_fd_pr__res_high_po_0p35 l=4858
+xrin1 mixp inn vss sky130_fd_pr__res_high_po_0p35 l=5525
+xrin2 mixn inp vss sky130_fd_pr__res_high_po_0p35 l=5525
 
 * feedback and its reference-side twin, 30 MOhm
 * minimum width keeps the poly-to-substrate capacitance at the opamp output low.
-xrf1 out inn vss sky130_fd_pr__res_high_po_0p35 l=28403
-xrf2 vref inp vss sky130_fd_pr__res_high_po_0p35 l=28403
+xrf1 out inn vss sky130_fd_pr__res_high_po_0p35 l=32307
+xrf2 vref inp vss sky130_fd_pr__res_high_po_0p35 l=32307
 
 * main envelope pole near 700 Hz, 7 pF each
 xcf1 out inn sky130_fd_pr__cap_mim_m3_1 w=59 l=59

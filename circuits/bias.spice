@@ -14,12 +14,12 @@ xmp pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * the drop across xrcm (about 0.3 V) at every corner
 xmcmp vcm_in pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcm vcm_in vcm_in vcm_low vss sky130_fd_pr__nfet_01v8_lvt w=40 nf=2 l=1 ad=11.6 as=11.6 pd=81.16 ps=81.16
-xrcm vcm_low vss vss sky130_fd_pr__res_high_po_0p35 l=2840
+xrcm vcm_low vss vss sky130_fd_pr__res_high_po_0p35 l=3230
 
 * baseband reference, 0.31 of vdd
 * a ratio of vdd holds vref_bb within 0.45 to 0.55 V over process and temperature
-xrdt vdd vdiv vss sky130_fd_pr__res_high_po_0p35 l=5879
-xrdb vdiv vss vss sky130_fd_pr__res_high_po_0p35 l=2642
+xrdt vdd vdiv vss sky130_fd_pr__res_high_po_0p35 l=6687
+xrdb vdiv vss vss sky130_fd_pr__res_high_po_0p35 l=3005
 
 * buffer amplifier tail, one unit
 xmot ota_tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

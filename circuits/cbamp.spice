@@ -8,8 +8,8 @@ xm1 dn inp tail vss sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 p
 xm2 dp inn tail vss sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * poly loads, 0.68 MOhm
-xrp vdd dp vss sky130_fd_pr__res_high_po_0p69 l=1351
-xrn vdd dn vss sky130_fd_pr__res_high_po_0p69 l=1351
+xrp vdd dp vss sky130_fd_pr__res_high_po_0p69 l=1444
+xrn vdd dn vss sky130_fd_pr__res_high_po_0p69 l=1444
 
 * band limit, pole near 135 kHz with the loads
 xcl dp dn sky130_fd_pr__cap_mim_m3_1 w=20 l=20

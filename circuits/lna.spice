@@ -12,13 +12,13 @@ xm1b outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=500 nf=25 l=1 ad=145 as=145
 xm2a outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=500 nf=25 l=1 ad=145 as=145 pd=1014.5 ps=1014.5
 xm2b outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=500 nf=25 l=1 ad=145 as=145 pd=1014.5 ps=1014.5
 
-* loads, 160 kOhm for a 0.44 V drop
-xrlp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=694
-xrln vdd outn vss sky130_fd_pr__res_high_po_1p41 l=694
+* loads, 164 kOhm for a 0.45 V drop
+xrlp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=710
+xrln vdd outn vss sky130_fd_pr__res_high_po_1p41 l=710
 
 * gate bias, 5.5 MOhm a side to vcm_in
-xrbp inp vcm_in vss sky130_fd_pr__res_high_po_0p35 l=5208
-xrbn inn vcm_in vss sky130_fd_pr__res_high_po_0p35 l=5208
+xrbp inp vcm_in vss sky130_fd_pr__res_high_po_0p35 l=5923
+xrbn inn vcm_in vss sky130_fd_pr__res_high_po_0p35 l=5923
 
 * wire loads, estimates
 cwt tail vss 20f

@@ -23,8 +23,8 @@ xm5 outp hin db vss sky130_fd_pr__nfet_01v8 w=84 nf=6 l=1 ad=24.36 as=24.36 pd=1
 xm6 outn hip db vss sky130_fd_pr__nfet_01v8 w=84 nf=6 l=1 ad=24.36 as=24.36 pd=168.58 ps=168.58
 
 * poly loads, 2 MOhm, 0.4 V drop at 200 nA
-xrlp vdd outp vss sky130_fd_pr__res_high_po_0p69 l=3967
-xrln vdd outn vss sky130_fd_pr__res_high_po_0p69 l=3967
+xrlp vdd outp vss sky130_fd_pr__res_high_po_0p69 l=4240
+xrln vdd outn vss sky130_fd_pr__res_high_po_0p69 l=4240
 
 * second envelope pole near 10 kHz, with the baseband input resistors
 xcout outp outn sky130_fd_pr__cap_mim_m3_1 w=52.5 l=52.5
@@ -33,9 +33,9 @@ xcout outp outn sky130_fd_pr__cap_mim_m3_1 w=52.5 l=52.5
 * the 0.2 V drop below the diode sets the tail headroom, and the 0.4 V
 * above it leaves the lower pair about 0.3 V of drain-source voltage.
 xmref vb2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrup vb2 vb1 vss sky130_fd_pr__res_high_po_0p35 l=3781
+xrup vb2 vb1 vss sky130_fd_pr__res_high_po_0p35 l=4300
 xmd1 vb1 vb1 vrt vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xrt vrt vss vss sky130_fd_pr__res_high_po_0p35 l=1891
+xrt vrt vss vss sky130_fd_pr__res_high_po_0p35 l=2150
 
 * input couplings, 1 pF to the lower pair and 2 pF to the upper quad
 * the upper gates load theirs with about 0.5 pF and keep 80% of the carrier.

@@ -20,7 +20,7 @@ xm6 out nb vss vss sky130_fd_pr__nfet_01v8 w=6 nf=6 l=8 ad=1.74 as=1.74 pd=15.48
 
 * miller compensation with nulling resistor
 xcc x z sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xrz z out vss sky130_fd_pr__res_high_po_0p35 l=189
+xrz z out vss sky130_fd_pr__res_high_po_0p35 l=215
 
 * wire loads, estimates
 cwx x vss 5f

@@ -67,7 +67,7 @@ xnand4 nand1 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.14 as=0.14 pd=1
 * 0.9 MOhm below it adds 0.1 V of tail headroom.
 xmc vcm pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmq prg prg vcm vcm sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xry prg vss vss sky130_fd_pr__res_high_po_0p35 l=880
+xry prg vss vss sky130_fd_pr__res_high_po_0p35 l=1000
 
 * input couplings, 2 pF
 xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

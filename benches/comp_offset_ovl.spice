@@ -1,0 +1,10 @@
+comparator offset bench: at the overload level, driven from the op-amp as in the channel
+.param rlift=10meg
+
+* ramped level on the overload input, overload selected
+vsel seld 0 {vdd}
+rsel seld sel 1k
+xref vdd 0 vother vlevel sel ref refmux
+
+.include benches/comp_offset.inc
+.end
