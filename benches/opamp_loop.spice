@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 
 * bias rails and vref_bb
 ibias vdd ibias 500n
-xbias vdd 0 ibias nb pb vcm_in vref bias
+xbias vdd 0 ibias nb pb vcm_in vref vref bias
 
 * mixer idle, its inputs at the vga2 output impedance on a 1 V common mode
 vcm cm 0 1.0

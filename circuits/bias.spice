@@ -1,4 +1,4 @@
-.subckt bias vdd vss ibias nb pb vcm_in vref_bb
+.subckt bias vdd vss ibias nb pb vcm_in vref_bb vref_sense
 
 * nb rail, 5 units on the 500 nA input
 * ibias and nb are one net, joined by a zero-volt source because a subcircuit cannot alias two ports
@@ -25,8 +25,10 @@ xrdb vdiv vss vss sky130_fd_pr__res_high_po_0p35 l=2642
 xmot ota_tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * low-vt input pair, wide enough to leave the tail some headroom below 0.47 V
+* the feedback gate has its own port (vref_sense), which the level above joins to vref_bb at
+* the load, so that a loop-gain probe can be placed between them
 xmoa ota_mirror vdiv ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 nf=4 l=2 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xmob ota_out vref_bb ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 nf=4 l=2 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xmob ota_out vref_sense ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 nf=4 l=2 ad=11.6 as=11.6 pd=82.32 ps=82.32
 
 * mirror load
 xmpa ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,4 +46,5 @@ xmfs2 vref_bb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58
 cwnb nb vss 20f
 cwpb pb vss 10f
 cwref vref_bb vss 10f
+cwsense vref_sense vss 5f
 .ends

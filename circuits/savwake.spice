@@ -2,7 +2,7 @@
 .subckt savwake vdd vss inp inn ibias clk vslice vovl ref_sel g1_1 g1_0 g2_1 g2_0 env dout
 
 * bias rails and references
-xbias vdd vss ibias nb pb vcm_in vref_bb bias
+xbias vdd vss ibias nb pb vcm_in vref_bb vref_bb bias
 
 * carrier band
 xlna vdd vss inp inn lnap lnan nb vcm_in lna

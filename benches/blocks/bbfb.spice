@@ -7,7 +7,7 @@ vdda vdda 0 {vdd}
 
 * bias rails and vref_bb
 ibias vdd ibias 500n
-xbias vdd 0 ibias nb pb vcm_in vref bias
+xbias vdd 0 ibias nb pb vcm_in vref vref bias
 
 * source: vga2 output impedance at setting 3, floating carrier on a 1 V common mode
 vcm cm 0 1.0

@@ -2,7 +2,7 @@ bias block bench: rails, common-mode levels, mirror units and reference load reg
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 500n
-xdut vdd 0 ibias nb pb vcm_in vref_bb bias
+xdut vdd 0 ibias nb pb vcm_in vref_bb vref_bb bias
 
 * mirror check, one unit on each rail into a fixed drain voltage
 xun dn nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 
 * bias rails
 ibias vdd ibias 500n
-xbias vdd 0 ibias nb pb vcm_in vref_bb bias
+xbias vdd 0 ibias nb pb vcm_in vref_bb vref_bb bias
 
 * source: lna, its inputs driven by a floating source with the tank left out
 vsig gp gn dc 0 ac 1
