@@ -51,7 +51,8 @@ def contributors(spectra):
             head, _, part = name[len("onoise_r."):].rpartition(".")
             if part not in PARTS:
                 continue
-            key = head
+            # the fixed-width resistors wrap the generic body one level down
+            key = head[:-3] if head.endswith(".x0") else head
         else:
             continue
         power[key] = power.get(key, 0.0) + density ** 2

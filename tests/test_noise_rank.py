@@ -59,6 +59,16 @@ def test_scale_follows_the_gain(tmp_path, monkeypatch, capsys):
     assert high["noise_top1_nv"] == pytest.approx(2 * low["noise_top1_nv"])
 
 
+def test_fixed_width_resistor_keeps_its_instance_name(tmp_path, monkeypatch, capsys):
+    content = spectra()
+    for part in ("rbody", "rhead", "rbody_thermal"):
+        content[f"onoise_r.xtop.xlna.xrlp.x0.{part}"] = content.pop(f"onoise_r.xtop.xlna.xrlp.{part}")
+    code, figures, names, _ = ranking(tmp_path, monkeypatch, capsys, content)
+    assert code == 0
+    assert names["noise_top4"] == "xtop.xlna.xrlp"
+    assert figures["noise_top4_nv"] == pytest.approx(2e-3 * 1e3 * (1.2 ** 2 + 0.5 ** 2) ** 0.5, rel=1e-6)
+
+
 def test_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise_rank.main([]) == 1

@@ -4,7 +4,7 @@ lna block bench: gain, output pole, input-referred noise, tail headroom and inpu
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 ibias vddb ibias 500n
-xbias vddb 0 ibias nb pb vcm_in vref_bb bias
+xbias vddb 0 ibias nb pb vcm_in vref_bb vref_bb bias
 
 * transducer and tank across the input pins
 * rtank and rsrc are noiseless, so noise_nv excludes the tank thermal noise
@@ -56,7 +56,7 @@ let noise_nv = onoise_spectrum*scale_in
 echo "noise_nv = $&noise_nv"
 
 * five largest contributors, input-referred
-set sources = ( onoise.m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xm1b.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xmt.msky130_fd_pr__nfet_01v8 onoise_r.xdut.xrlp.rbody onoise_r.xdut.xrln.rbody onoise_r.xdut.xrbp.rbody onoise_r.xdut.xrbn.rbody onoise.m.xbias.xmn.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xmcm.msky130_fd_pr__nfet_01v8_lvt onoise.m.xbias.xmcmp.msky130_fd_pr__pfet_01v8 onoise_r.xbias.xrcm.rbody )
+set sources = ( onoise.m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xm1b.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xmt.msky130_fd_pr__nfet_01v8 onoise_r.xdut.xrlp.x0.rbody onoise_r.xdut.xrln.x0.rbody onoise_r.xdut.xrbp.x0.rbody onoise_r.xdut.xrbn.x0.rbody onoise.m.xbias.xmn.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xmcm.msky130_fd_pr__nfet_01v8_lvt onoise.m.xbias.xmcmp.msky130_fd_pr__pfet_01v8 onoise_r.xbias.xrcm.x0.rbody )
 set labels = ( xdut.xm1a xdut.xm1b xdut.xm2a xdut.xm2b xdut.xmt xdut.xrlp xdut.xrln xdut.xrbp xdut.xrbn xbias.xmn xbias.xmcm xbias.xmcmp xbias.xrcm )
 let count = 13
 let share = vector(count)*0
