@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic test pytest signoff run clean
+.PHONY: all logic test pytest signoff run crossings clean
 
 all: logic
 
@@ -31,6 +31,12 @@ test: logic pytest signoff
 run: logic
 	signoff sim signoff/savwake.toml ook --corner tt
 	$(PYTHON) -m measure.plot_ook build/signoff/savwake.sim.ook/spec/ook/tt/ook.txt build/ook_tt.png
+
+# crossings of the ranges, run outside CI and recorded in doc/crossings.rst
+crossings: logic
+	mkdir -p build
+	signoff run signoff/crossings/crossings.toml > build/crossings.log 2>&1; code=$$?; \
+	cat build/crossings.log; cp build/signoff/crossings/spec/table.md build/crossings_table.md; exit $$code
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 calibration bench: 300 uV rms preamble tone that starts 5 ms after reset
-.param tone_uv=300 tone_start=5.2m
+.param tone_uv=300 tone_start=8.2m
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/savwake_cal.vvp"]
 .include benches/calibration.inc
 
@@ -9,12 +9,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save env clk dout inp inn vslice vovl cal_done overload g11 g10 g21 g20
-tran 0.5u 33.2m 0 0.5u
-meas tran v0 find v(vslice) at=1m
+tran 0.5u 36.2m 0 0.5u uic
+meas tran v0 find v(vslice) at=3.9m
 let v0_v = v0 - 0.04
 echo "v0_v = $&v0_v"
 let tank = v(inp) - v(inn)
-meas tran tank_rms rms tank from=6.2m to=10.2m
+meas tran tank_rms rms tank from=9.2m to=13.2m
 let tank_uv = tank_rms*1e6
 echo "tank_uv = $&tank_uv"
 wrdata cal.txt env clk dout vslice vovl cal_done overload g11 g10 g21 g20

@@ -1,5 +1,5 @@
-calibration bench: 30 uV rms preamble tone from 1 ms
-.param tone_uv=30 tone_start=1m
+calibration bench: 30 uV rms preamble tone that starts 0.8 ms after reset
+.param tone_uv=30 tone_start=4m
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/savwake_cal.vvp"]
 .include benches/calibration.inc
 
@@ -9,12 +9,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save env clk dout inp inn vslice vovl cal_done overload g11 g10 g21 g20
-tran 0.5u 29m 0 0.5u
-meas tran v0 find v(vslice) at=1m
+tran 0.5u 32m 0 0.5u uic
+meas tran v0 find v(vslice) at=3.9m
 let v0_v = v0 - 0.04
 echo "v0_v = $&v0_v"
 let tank = v(inp) - v(inn)
-meas tran tank_rms rms tank from=2m to=6m
+meas tran tank_rms rms tank from=5m to=9m
 let tank_uv = tank_rms*1e6
 echo "tank_uv = $&tank_uv"
 wrdata cal.txt env clk dout vslice vovl cal_done overload g11 g10 g21 g20

@@ -2,7 +2,8 @@
 .include circuits/savwake.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-vdd vdd 0 {vdd}
+* supply ramps from 0 V in 100 us, every node starting at 0 V
+vdd vdd 0 pwl(0 0 100u {vdd})
 ibias vdd ibias 500n
 
 * transducer and tank, driven by a floating source behind 10 MOhm
@@ -23,10 +24,11 @@ vtone tone 0 pwl(0 0 {tone_start} 0 {tone_start + 1u} 1)
 .param susceptance={omega*(1.55n + 3.2p) - 1/(omega*10m)}
 .param peak={tone_uv*1e-6*sqrt(2)*sqrt((1 + 10meg*conductance)*(1 + 10meg*conductance) + (10meg*susceptance)*(10meg*susceptance))}
 
-* clock through 1 kOhm with 10 ns edges; reset released at 0.2 ms
-vck ckd 0 pulse(0 {vdd} 0.5m 10n 10n 0.5m 1m)
+* clock through 1 kOhm with 10 ns edges from 3.5 ms; reset released at 3.2 ms,
+* once the channel has started
+vck ckd 0 pulse(0 {vdd} 3.5m 10n 10n 0.5m 1m)
 rck ckd clk 1k
-vrst rst 0 pwl(0 0 0.2m 0 0.20001m {vdd})
+vrst rst 0 pwl(0 0 3.2m 0 3.20001m {vdd})
 
 * controller in d_cosim, outputs through kit buffers and 1 kOhm
 abridge [clk rst dout] [dclk drst ddout] tologic
@@ -45,9 +47,9 @@ rg21 bg21 g21 1k
 rg20 bg20 g20 1k
 rsel bsel sel 1k
 
-* reference levels from the no-signal envelope of this run's operating point: the
-* switch is closed there and opens before the first decision, so hold keeps v0
-vtrim trim 0 pwl(0 1 0.1m 1 0.11m 0)
+* reference levels from this run's no-signal envelope: the switch is closed
+* through start-up and opens at 3 ms, before the first clock edge, so hold keeps v0
+vtrim trim 0 pwl(0 1 3m 1 3.01m 0)
 strim env hold trim 0 trimswitch
 .model trimswitch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 chold hold 0 1n

@@ -24,11 +24,23 @@ LNA and bias
 Input noise over the row from the lna alone
    With nfet_01v8 input devices at 4.9 uA the lna alone gave 33.2 nV/rtHz at ff_hot (lna bench). The kit's weak-inversion thermal noise is near twice the level that the plan's budget assumed, and gm/ID falls to 22.8 hot. An lvt pair (gm/ID 25 at ff_hot) gives 29.6 nV/rtHz for the lna and 31.5 nV/rtHz for the chain (noise bench, ff_hot). The margin on the 32 nV/rtHz row is small.
 
+Noise margin too thin for extraction
+   At 4.9 uA the chain gave 31.53 nV/rtHz at ff_hot and 31.60 at ff, 70 C, 1.7 V, against 32, and extraction adds capacitance at every node. The lna tail is now 55 units (5.5 uA) with its loads cut to 164 kOhm for the same drop and gain, which gives 30.27 nV/rtHz at ff_hot (noise bench, schematic) and 10.09 uA of supply current at tt.
+
 Reference buffer tail at -0.02 V
    At ss_cold an nfet_01v8 input pair at 0.47 V left no room for the buffer's tail. A wide lvt pair gives the tail 0.13 V against 0.084 V of saturation voltage.
 
 V0 too close to its lower limit
    With vref_bb at 5/18 of vdd, V0 sat 18 mV above 0.45 V at ss_cold, so the op-amp's offset alone could push a sample out. The divider now gives 0.31 of vdd, which puts V0 at 0.52, 0.55 and 0.59 V at ss_cold, tt and ff_hot, with 140 mV of overload headroom left at ss_cold.
+
+Resistor lengths cut for a model gap that signoff does not have
+   Under the kit's ngspice library the fixed-width res_high_po models read 2% to 14% above the generic model, so every resistor was first renamed and shortened by that ratio. The carrier gain at ff_hot then fell from 58.3 to 57.5 dB and the ff_hot swing from 176 to 136 mV (ook bench). The combined models that signoff simulates define each fixed-width name as the generic body of that width, so the two agree there (995.9 kOhm for 1000 um at 0.35 um in both), and the cut only lowered every resistor. The names stay fixed-width, which is what Magic extracts, and the lengths are the designed ones.
+
+The fixed-width bodies are noiseless in the kit's ngspice library
+   In the kit's own ngspice library the fixed-width res_high_po models are behavioural resistors, which make no noise in ``.noise`` (0 against 0.136 uV/rtHz for 1.1 MOhm at 100 nA). Under signoff's combined models they wrap the generic body, which is noisy, and the noise bench lists them (lna loads 5.3 nV/rtHz each at ff_hot). A plain ngspice run of a noise deck outside signoff would therefore read low.
+
+Reference buffer margin read low from a step
+   The ring of a 100 nA load step gave 52 to 54 deg for the vref_bb buffer (ff_hot, and ff at 0 C and 1.9 V). The step bench returned the 7 pF reference-side capacitor to an ideal source at the op-amp input. That placed the capacitor straight on the follower output and put a pole near the unity-gain frequency. In the channel the op-amp input is a node of several megohms, so the capacitor floats above 10 kHz. The bias block now brings out the feedback gate as vref_sense, and bias_loop places a double-injection probe between vref_bb and vref_sense, in the real mixer, bbfb and op-amp load. It reads 72.8 to 75.2 deg at every corner and crossing, against 49.5 deg at tt with the old lumped load. No device was changed.
 
 VGA
 ---
