@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic test pytest signoff run clean
+.PHONY: all logic layout test pytest signoff run clean
 
-all: logic
+all: logic layout
 
 logic: build/logic/savwake_cal.vvp
 
@@ -12,10 +12,15 @@ build/logic/savwake_cal.vvp: logic/savwake_cal.sv logic/savwake_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s savwake_cal_cosim $^
 
+layout: build/layout/lna.gds build/layout/cbamp.gds
+
+build/layout/lna.gds build/layout/cbamp.gds &: layout/draw.py
+	$(PYTHON) layout/draw.py
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1; code=$$?; \
@@ -26,7 +31,7 @@ signoff: logic
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: logic pytest signoff
+test: logic layout pytest signoff
 
 run: logic
 	signoff sim signoff/savwake.toml ook --corner tt

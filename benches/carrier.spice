@@ -27,14 +27,20 @@ vovl vovl 0 1.44
 xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout savwake
 cdout dout 0 5f
 
+* replica of the lna tail, set to its gate and drain voltages after the operating point
+* The extracted lna has no device named xmt, so the tail's saturation voltage is read here.
+vrepg repg 0 0
+vrepd repd 0 0
+xrep repd repg 0 0 sky130_fd_pr__nfet_01v8 w=55 nf=55 l=8 ad=8.7 as=8.7 pd=77.4 ps=77.4
+
 .control
 set num_threads=1
 op
-let tail_vds = @m.xtop.xlna.xmt.msky130_fd_pr__nfet_01v8[vds]
-let tail_vdsat = @m.xtop.xlna.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_margin_mv = (tail_vds - tail_vdsat)*1e3
+let tail_vds = v(xtop.xlna.tail)
+let tail_gate = v(xtop.nb)
+set tail_vds = "$&tail_vds"
+set tail_gate = "$&tail_gate"
 let incm_error_mv = (v(inp) - v(xtop.vcm_in))*1e3
-echo "tail_margin_mv = $&tail_margin_mv"
 echo "incm_error_mv = $&incm_error_mv"
 let v0_v = v(env)
 echo "v0_v = $&v0_v"
@@ -43,5 +49,12 @@ ac lin 1 40.6k 40.6k
 let gain = db((v(xtop.vga2p) - v(xtop.vga2n))/(v(inp) - v(inn)))
 let gain_db = gain
 echo "gain_db = $&gain_db"
+
+* tail saturation margin, from the replica at the tail's own bias
+alter vrepg dc = $tail_gate
+alter vrepd dc = $tail_vds
+op
+let tail_margin_mv = ($tail_vds - @m.xrep.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+echo "tail_margin_mv = $&tail_margin_mv"
 .endc
 .end

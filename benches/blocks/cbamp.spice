@@ -1,4 +1,7 @@
 cbamp block bench: gain, band-limiting pole, current and output noise
+.include circuits/bias.spice
+.include circuits/lna.spice
+.include circuits/vga.spice
 
 vdd vdd 0 {vdd}
 

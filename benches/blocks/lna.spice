@@ -1,4 +1,6 @@
 lna block bench: gain, output pole, input-referred noise, tail headroom and input common mode
+.include circuits/bias.spice
+.include circuits/cbamp.spice
 
 * bias block and cbamp on their own supply, so current_ua holds the lna alone
 vdd vdd 0 {vdd}
@@ -22,18 +24,24 @@ xdut vdd 0 inp inn outp outn nb vcm_in lna
 * load: cbamp
 xload vddb 0 outp outn cbp cbn nb cbamp
 
+* replica of the tail, set to its gate and drain voltages after the operating point
+* An extracted lna has no device named xmt, so the tail's saturation voltage is read here.
+vrepg repg 0 0
+vrepd repd 0 0
+xrep repd repg 0 0 sky130_fd_pr__nfet_01v8 w=55 nf=55 l=8 ad=8.7 as=8.7 pd=77.4 ps=77.4
+
 .control
 set num_threads=1
 op
 let current_ua = -i(vdd)*1e6
-let tail_vds = @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vds]
-let tail_vdsat = @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_margin_mv = (tail_vds - tail_vdsat)*1e3
+let tail_vds = v(xdut.tail)
+let tail_gate = v(nb)
+set tail_vds = "$&tail_vds"
+set tail_gate = "$&tail_gate"
 let incm_error_mv = (v(inp) - v(vcm_in))*1e3
 let out_cm_v = (v(outp) + v(outn))/2
 let out_offset_mv = (v(outp) - v(outn))*1e3
 echo "current_ua = $&current_ua"
-echo "tail_margin_mv = $&tail_margin_mv"
 echo "incm_error_mv = $&incm_error_mv"
 echo "out_cm_v = $&out_cm_v"
 echo "out_offset_mv = $&out_offset_mv"
@@ -51,37 +59,20 @@ echo "pole_khz = $&pole_khz"
 
 noise v(outp, outn) vsig lin 1 40.6k 40.6k 1
 setplot noise1
+set filetype=ascii
 let scale_in = 1e9/10^(ac1.carrier_db/20)
 let noise_nv = onoise_spectrum*scale_in
 echo "noise_nv = $&noise_nv"
 
-* five largest contributors, input-referred
-set sources = ( onoise.m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xm1b.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xmt.msky130_fd_pr__nfet_01v8 onoise_r.xdut.xrlp.rbody onoise_r.xdut.xrln.rbody onoise_r.xdut.xrbp.rbody onoise_r.xdut.xrbn.rbody onoise.m.xbias.xmn.msky130_fd_pr__nfet_01v8 onoise.m.xbias.xmcm.msky130_fd_pr__nfet_01v8_lvt onoise.m.xbias.xmcmp.msky130_fd_pr__pfet_01v8 onoise_r.xbias.xrcm.rbody )
-set labels = ( xdut.xm1a xdut.xm1b xdut.xm2a xdut.xm2b xdut.xmt xdut.xrlp xdut.xrln xdut.xrbp xdut.xrbn xbias.xmn xbias.xmcm xbias.xmcmp xbias.xrcm )
-let count = 13
-let share = vector(count)*0
-let k = 0
-foreach source $sources
-  let share[k] = $source*scale_in
-  let k = k + 1
-end
-let rank = 1
-while rank <= 5
-  let best = -1
-  let pick = 0
-  let k = 0
-  while k < count
-    if share[k] > best
-      let best = share[k]
-      let pick = k + 1
-    end
-    let k = k + 1
-  end
-  set tag = "$&rank"
-  echo "noise_top{$tag}_nv = $&best"
-  echo "noise_top{$tag} device $labels[$&pick]"
-  let share[pick - 1] = -2
-  let rank = rank + 1
-end
+* spot noise of every device, for measure.noise_rank
+let input_nv = noise_nv
+write noise_spot.raw
+
+* tail saturation margin, from the replica at the tail's own bias
+alter vrepg dc = $tail_gate
+alter vrepd dc = $tail_vds
+op
+let tail_margin_mv = ($tail_vds - @m.xrep.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+echo "tail_margin_mv = $&tail_margin_mv"
 .endc
 .end
