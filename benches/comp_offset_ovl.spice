@@ -1,5 +1,5 @@
 comparator offset bench: at the overload level, driven from the op-amp as in the channel
-.param rlift=10meg
+.param rlift=11meg
 
 * ramped level on the overload input, overload selected
 vsel seld 0 {vdd}
