@@ -1,4 +1,4 @@
-mixer block bench: conversion gain a2 and output offset
+mixer block bench: conversion gain a2, output offset and coupling corners
 .param amp=10m
 .param rsrc=700k
 
@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 
 * source: vga2 output impedance at setting 3, floating carrier on a 1 V common mode
 vcm cm 0 1.0
-vsig sp 0 dc 0 sin(0 {amp} 40.6k)
+vsig sp 0 dc 0 ac 1 sin(0 {amp} 40.6k)
 esp ap cm sp 0 0.5
 esn an cm sp 0 -0.5
 rsp ap inp {rsrc}
@@ -48,5 +48,20 @@ let vdiff = v(inp) - v(inn)
 meas tran vin rms vdiff from=1m to=1.5m
 let a2 = abs(in - ip - op2.idle)/vin^2*1e6
 echo "a2_ua_per_v2 = $&a2"
+
+* coupling high-pass corners, gate swing over input swing
+ac dec 40 10 1meg
+let lower = abs(v(xdut.lop) - v(xdut.lon))/abs(v(inp) - v(inn))
+let upper = abs(v(xdut.hip) - v(xdut.hin))/abs(v(inp) - v(inn))
+meas ac lower_top find lower at=1meg
+meas ac upper_top find upper at=1meg
+let lower_edge = lower_top/sqrt(2)
+let upper_edge = upper_top/sqrt(2)
+meas ac lower_hz when lower=lower_edge
+meas ac upper_hz when upper=upper_edge
+let corner_lower_khz = lower_hz/1e3
+let corner_upper_khz = upper_hz/1e3
+echo "corner_lower_khz = $&corner_lower_khz"
+echo "corner_upper_khz = $&corner_upper_khz"
 .endc
 .end
