@@ -13,8 +13,8 @@ xms2 vslice sel ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xmo1 vovl sel ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmo2 vovl selb ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hold capacitor, 0.25 pF
-* near what env presents to the comparator, so the clock's kickback moves both
-* inputs alike. 1 pF here left 4 to 8 mV of systematic offset.
-xchold ref vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+* hold capacitor, 0.5 pF
+* sized so the clock's kickback moves ref about as much as env at both levels.
+* 1 pF left up to 8 mV of offset at the slice level, 0.25 pF 17 mV at overload.
+xchold ref vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, once before design work (R1 to R9) and once more later (S1 to S3). Each finding below was taken into the design. The last column names the run that covers it, from the signoff run recorded in the README, on the schematic.
+The plan was reviewed twice by reading and hand calculation, once before design work (R1 to R9) and once more later (S1 to S3). The first transistor-level channel was then reviewed from its netlists and waveforms and run at five crossings of the ranges (V1 to V7). Each finding below was taken into the design. The last column gives the result of the signoff run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The plan was reviewed twice by reading and hand calculation, once before design 
      - serious
      - A MIM coupling sits at each vga input, and matched devices are separate instances.
      - mismatch bench (30 samples, carrier gain and V0)
-     - see signoff/pending
+     - yes
    * - R6
      - A tone too large for code 0 makes the controller wrap the code or never finish.
      - serious
@@ -78,10 +78,52 @@ The plan was reviewed twice by reading and hand calculation, once before design 
      - serious
      - The branch reference is a cell equal to those of the tail, which took the range sigma from 1.16 dB to 0.52 dB a vga at tt.
      - mismatch bench at tt and ff_hot
-     - see signoff/pending
+     - yes
    * - S3
      - The noise pedestal, which transients do not show, can lift the overload level above the op-amp's output range at ss_cold.
      - serious
      - V0 is kept near 0.47 V at ss_cold, and the noise bench estimates the pedestal with a tone of the noise's mean square.
      - noise bench, project row overload_headroom
+     - yes
+   * - V1
+     - After a supply ramp the mixer's coupled gates stay 0.26 to 0.47 V off their bias for seconds, because back-to-back diode pseudo-resistors pass only leakage, so a tone soon after power-up gives about half the envelope.
+     - serious
+     - MIXER_FIX
+     - row startup at every corner; cal_30uv and cal_300uv start from the supply ramp
+     - STARTUP_STATUS
+   * - V2
+     - The vref_bb buffer's margin was estimated from the ring of a load step (52 to 54 deg), which assumes a two-pole loop.
+     - serious
+     - The bias block brings out the buffer's feedback gate as vref_sense, and bias_loop measures the loop gain with a double-injection probe between force and sense, in the real baseband load. No device changed.
+     - row reference_buffer_phase_margin at every corner
+     - yes
+   * - V3
+     - comp_offset drove the comparator from an ideal source, so the kickback on env from the op-amp was not counted.
+     - minor
+     - The comparator now sees env from the op-amp in bbfb and the reference through refmux. The bench showed a systematic offset of 4 to 8 mV from the larger kickback on the 1 pF hold capacitor, which is now 0.25 pF.
+     - rows comparator_offset, comparator_offset_corners and comparator_offset_overload
+     - COMP_STATUS
+   * - V4
+     - The chain gave 31.53 nV/rtHz at ff_hot and 31.60 at ff, 70 C, 1.7 V, too close to 32 for extraction.
+     - serious
+     - lna at 5.5 uA with its loads cut for the same drop.
+     - row input_noise on the extracted core; the crossings
+     - NOISE_STATUS
+   * - V5
+     - The ripple figure at ss_cold comes from an envelope clipped at the supply.
+     - minor
+     - Stated beside the figure in the README.
+     - row envelope_ripple
+     - yes
+   * - V6
+     - A block bench named in the configuration was missing, and no row used the block benches, so CI never ran them.
+     - minor
+     - The refmux bench is committed, and each block bench has a project row on its key figure.
+     - the block rows (bias_unit to refmux_settle)
+     - BLOCK_STATUS
+   * - V7
+     - The schematics used the generic res_high_po model, while Magic extracts the fixed-width models.
+     - serious
+     - Every schematic uses the fixed-width names. Their lengths were first cut by the 2% to 14% that the kit's ngspice library shows between the two models, but the combined models that signoff simulates define the fixed-width names as the generic body, so the lengths are the designed ones.
+     - every row, schematic and extracted
      - yes

@@ -78,11 +78,26 @@ Set-reset latch kicked the race back
 Decisions on a few millivolts depend on the solver tolerance
    With ngspice's default reltol of 1e-3 a node at 1.8 V may be 1.8 mV off at every step, which is comparable with the 5 mV of the comparator bench. Every deck that resolves millivolts at the comparator (the comparator and comp_offset benches) sets ``reltol=1e-4``. The ook and calibration benches keep the default, because their decisions are tens of millivolts from the levels.
 
+Offset from unequal kickback
+   Driven from the op-amp as in the channel, the comparator showed a systematic offset that the ideal source of the first bench hid. With a 1 pF hold capacitor on ref, 10 samples at ff_hot gave a mean of 7.5 mV and a 3-sigma bound of 22.5 mV at the slice level (comp_offset bench), because the clock's kickback moved env less than ref. A 0.25 pF hold capacitor brought the slice level to about 1 mV of mean offset, but left 17 mV at the overload level (3-sigma bound -25.5 mV, comp_offset_ovl bench), where the op-amp's output stage presents a different impedance. At 0.5 pF the 3-sigma bounds are -8.5 to 12.3 mV at tt, -9.4 to 16.0 mV at ss_cold and ff_hot, and -14.3 to 1.7 mV at the overload level.
+
 Carrier band
 ------------
 
 Carrier gain 2.8 dB above the plan
    The first cut gave 64.8 dB at tt (carrier bench) against the plan's 62 dB, and the 30 uV envelope rose to the op-amp's upper limit near 1.55 V, where the 81.2 kHz ripple grew to 62 mV. The cbamp loads were cut from 0.85 to 0.68 MOhm, with the band-limiting capacitor raised to hold the pole, which gives 63.0 dB at tt, 65.8 dB at ss_cold and 58.6 dB at ff_hot.
+
+cbamp gain short of the plan at ff_hot
+   The plan gives the cbamp 16 dB after its followers and 14 dB at the worst corner. It gives 14.5 dB at tt, 16.2 dB at ss_cold and 13.3 dB at ff_hot on the schematic (cbamp bench), because the pair's gm/ID falls at 70 C while the low resistor corner takes 15% off the loads. Longer loads (l=1600, MIM 18 x 18) would give 14.2 dB at ff_hot and raise the envelope by 2 dB at every corner, which takes the 30 uV envelope at tt to within 80 mV of the overload level. The cbamp is kept, its own row is 13 dB, and the carrier_gain row keeps 8 dB of margin at ff_hot.
+
+Layout
+------
+
+Tail probes lost on extraction
+   Once the lna was simulated from its extraction, the carrier bench stopped with "no such device or model name m.xtop.xlna.xmt". Magic renumbers the devices, and the tail becomes 55 separate fingers. The tail's saturation voltage is now read from a replica device in the bench, set to the tail's gate and drain voltages after the operating point.
+
+Extracted tail hotter than the schematic
+   At ff_hot the extracted cbamp drew 1.28 uA against 1.23 uA for its schematic. Eight separate 1 um fingers carry 5.4% more than one ``w=8 nf=8`` device at 70 C in ngspice, and Magic extracts separate fingers. Nothing was changed, because the extraction is what is signed off.
 
 Benches
 -------
