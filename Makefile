@@ -38,7 +38,7 @@ run: logic
 	$(PYTHON) -m measure.plot_ook build/signoff/savwake.sim.ook/spec/ook/tt/ook.txt build/ook_tt.png
 
 # crossings of the ranges, run outside CI and recorded in doc/crossings.rst
-crossings: logic
+crossings: logic layout
 	mkdir -p build
 	signoff run signoff/crossings/crossings.toml > build/crossings.log 2>&1; code=$$?; \
 	cat build/crossings.log; cp build/signoff/crossings/spec/table.md build/crossings_table.md; exit $$code

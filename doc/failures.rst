@@ -18,6 +18,18 @@ No-signal envelope out of its window under mismatch
 a2 fell as the mixer gates grew
    The larger upper quad loads its coupling capacitors in weak inversion too (about 3.2 fF/um2), so the gate swing and a2 fell. Raising the upper couplings from 1 to 2 pF holds a2 within 10% of the first cut at every corner (51, 62 and 38 uA/V2 at tt, ss_cold and ff_hot), at a cost of 0.35 dB of carrier gain from the larger load on vga2.
 
+Mixer gates slow after a start-up kick
+   With gate-biased pmos pseudo-resistors alone (corner 1.7 to 3.2 kHz), the mixer gates settled 2.3 ms after the ramp at ss_cold (supply bench). vga2's outputs drop by 0.8 V about 0.4 ms after power-up and push the gates 0.6 to 0.7 V below their levels. Below its level a gate-biased pmos is a current source of about 1 nA, so the gates slew at only 0.4 V/ms. Each gate now also has an nmos pseudo-resistor biased from its own diode, so a gate pushed off its level in either direction turns one device on exponentially (1.15 ms at ss_cold).
+
+Pseudo-resistors loaded vga2
+   Pmos pseudo-resistors strong enough to slew in time (corner 2.4 to 5.4 kHz) cut the carrier gain from 61.93 to 61.05 dB at tt (carrier bench). vga2 drives the mixer gates from about 2 MOhm at setting 3, and at 40.6 kHz the pseudo-resistor conductance, seen through the coupling capacitors, sits in parallel with it. The corner is now held at 0.5 to 1.1 kHz, which costs 0.19 dB at tt and 0.23 dB at ff_hot.
+
+Long nmos pseudo-resistors took lower-gate swing
+   Nmos pseudo-resistors of w=2 l=20 cut the lower gates' carrier swing by 12% at tt (0.834 against 0.944 of the input). In the kit's model each one loads its gate with about 0.1 pF in weak inversion, against the gate's own 1.1 pF. At w=0.42 the loss is 1.7%.
+
+Mismatch draws move with the device count
+   After the mixer gained devices, the ss_cold minimum of V0 fell from 0.478 to 0.460 V over 30 samples, while the mixer's own offset was unchanged. ngspice draws mismatch in netlist order, so every device added to a block changes the draws of all devices after it. Eight inert devices added to the old mixer moved V0 at tt from 0.515 to 0.598 V to 0.505 to 0.611 V. Sample-by-sample comparisons only hold at the same device count.
+
 LNA and bias
 ------------
 
