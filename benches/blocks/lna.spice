@@ -6,7 +6,7 @@ lna block bench: gain, output pole, input-referred noise, tail headroom and inpu
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 ibias vddb ibias 500n
-xbias vddb 0 ibias nb pb vcm_in vref_bb bias
+xbias vddb 0 ibias nb pb vcm_in vref_bb vref_bb bias
 
 * transducer and tank across the input pins
 * rtank and rsrc are noiseless, so noise_nv excludes the tank thermal noise
