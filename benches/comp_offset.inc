@@ -22,9 +22,10 @@ vck ckd 0 pulse(0 {vdd} 0.5m 10n 10n 0.5m 1m)
 rck ckd clk 1k
 
 * reference ramps 0.5 mV a decision through the level under test, from 25 mV
-* below env to 25 mV above it; the centre is set from the operating point
+* below env to 25 mV above it, after three decisions at the low end; the
+* centre is set from the operating point
 vcentre centre 0 0.6
-vramp level centre pwl(0 -25m 0.2m -25m 100.2m 25m)
+vramp level centre pwl(0 -25m 3.2m -25m 103.2m 25m)
 rlevel level vlevel 10k
 vother other 0 0.3
 rother other vother 10k
@@ -37,11 +38,19 @@ op
 let env_op = v(env)
 set centre = "$&env_op"
 alter vcentre dc = $centre
-tran 1u 101m 0 2u
+tran 1u 104m 0 2u
+
+* the first decision after the operating point can be lost, so the third one
+* must read high, or the run has no offset
+meas tran early find v(out) at=3.2m
+if early < 0.9
+  echo "comparator low at the start of the ramp"
+  quit 1
+end
 
 * offset: env less the reference halfway between the last high decision and
 * the first low one
-meas tran flip when v(out)=0.9 fall=1
+meas tran flip when v(out)=0.9 fall=1 td=3.2m
 let edge = floor((flip - 0.5m)/1m)*1m + 0.5m
 meas tran env_before find v(env) at=edge-1m-0.2u
 meas tran ref_before find v(ref) at=edge-1m-0.2u

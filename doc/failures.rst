@@ -123,5 +123,8 @@ d_cosim reads vectors from the left
 Tone 2.5% below its level
    With a 1 us time step the trapezoidal rule shifts the tank's resonance by about 0.5%, which put the 300 uV tone at 292 uV. The ook and calibration benches now step at 0.5 us (297 uV) and print the tank level.
 
+First decision lost after the operating point
+   One ss_cold sample of the comparator offset bench gave no figure, because its output fell at the first clock edge, 25 mV before the reference reached env. The latch's first decision after the operating point does not follow the input in every sample. The reference now holds at the low end for three decisions, and a run whose third decision does not read high stops with an error instead of giving an offset.
+
 Ripple read from the comparator's kickback
    The first ripple figure (62 mV) held the 35 mV spikes that the comparator's clock edges put on env. Leaving out 30 us after each clock edge gave 2.5 mV at tt, but the measurement tests showed that the spikes still leaked into the moving-average trend, that kickback during the clock's rise still counted, and that the window's end looked past the mark. The measurement now leaves out every sample from half a ripple period before each edge to 30 us after it, in the trend too, and ends half a period before the mark's end (1.8 mV at tt).
