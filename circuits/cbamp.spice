@@ -20,7 +20,8 @@ xrp vdd dp vss sky130_fd_pr__res_high_po_0p69 l=1444
 xrn vdd dn vss sky130_fd_pr__res_high_po_0p69 l=1444
 
 * band limit, pole near 135 kHz with the loads
-xcl dp dn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 19 um rather than 20 keeps the pole above 100 kHz at ff with high res and cap.
+xcl dp dn sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * source followers, drains shared on vdd
 xfp vdd dp outp vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=1.45 as=2.9 pd=10.29 ps=20.58

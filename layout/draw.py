@@ -487,8 +487,8 @@ def cbamp():
     label(cell, "met1", "vdd", (b_end[0] + a_end[2]) / 2, b_end[1] + 1.0)
 
     # band-limiting capacitor, top plate on dp
-    size = 20.0
-    cap_x, cap_y = -37.0, 10.0
+    size = 19.0
+    cap_x, cap_y = -36.0, 10.0
     bottom, top = mim(cell, cap_x, cap_y, size)
     dn_line, dp_line = 25.5, 27.5
     box(cell, "met3", bottom[2], dn_line, bottom[2] + 0.8, dn_line + 0.6)
