@@ -88,9 +88,9 @@ The plan was reviewed twice by reading and hand calculation, once before design 
    * - V1
      - After a supply ramp the mixer's coupled gates stay 0.26 to 0.47 V off their bias for seconds, because back-to-back diode pseudo-resistors pass only leakage, so a tone soon after power-up gives about half the envelope.
      - serious
-     - MIXER_FIX
+     - Each mixer gate is biased through an nmos and a pmos pseudo-resistor from replica diodes at its own level, so a gate pushed off its level either way turns one of them on exponentially. The calibration benches start from the supply ramp, with the trim and the reset release after start-up.
      - row startup at every corner; cal_30uv and cal_300uv start from the supply ramp
-     - STARTUP_STATUS
+     - yes
    * - V2
      - The vref_bb buffer's margin was estimated from the ring of a load step (52 to 54 deg), which assumes a two-pole loop.
      - serious
@@ -102,13 +102,13 @@ The plan was reviewed twice by reading and hand calculation, once before design 
      - minor
      - The comparator now sees env from the op-amp in bbfb and the reference through refmux. The bench showed a systematic offset of 4 to 8 mV from the larger kickback on the 1 pF hold capacitor, which is now 0.25 pF.
      - rows comparator_offset, comparator_offset_corners and comparator_offset_overload
-     - COMP_STATUS
+     - yes
    * - V4
      - The chain gave 31.53 nV/rtHz at ff_hot and 31.60 at ff, 70 C, 1.7 V, too close to 32 for extraction.
      - serious
      - lna at 5.5 uA with its loads cut for the same drop.
      - row input_noise on the extracted core; the crossings
-     - NOISE_STATUS
+     - yes
    * - V5
      - The ripple figure at ss_cold comes from an envelope clipped at the supply.
      - minor
@@ -120,7 +120,7 @@ The plan was reviewed twice by reading and hand calculation, once before design 
      - minor
      - The refmux bench is committed, and each block bench has a project row on its key figure.
      - the block rows (bias_unit to refmux_settle)
-     - BLOCK_STATUS
+     - yes
    * - V7
      - The schematics used the generic res_high_po model, while Magic extracts the fixed-width models.
      - serious
