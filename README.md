@@ -27,52 +27,84 @@ The design is a port of a published 0.6 V, 65 nm weak-inversion self-mixing rece
 
 ## Results
 
-The figures below come from `signoff run signoff/savwake.toml` in CI on a clean clone of commit 41acb68 (2026-12-22). Every figure is from the schematic, with transistor-level blocks, estimated wire loads and no extracted layout. Rows marked pending are listed in `signoff/pending` with their reasons.
+The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit c835628 (2026-12-22). In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. Rows marked pending are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| carrier_gain | at least 50 dB | 62.65 | 65.44 | 58.26 | schematic | met |
-| gain_range | at least 24 dB | 26.49 | 26.29 | 27.05 | schematic | met |
-| gain_monotonic (smallest step) | at least 0.1 dB | 3.93 | 4.02 | 4.05 | schematic | met |
-| input_noise | at most 32 nV/rtHz | 26.50 | 23.57 | 31.53 | schematic | met |
-| main_tt_swing | at least 80 mV | 647.7 | | | schematic | met |
-| main_tt_errors | 0 bits | 0 | | | schematic | met |
-| main_swing | at least 80 mV | 647.7 | 1176.3 | 176.4 | schematic | met |
-| main_errors | 0 bits | 0 | 0 | 0 | schematic | met |
-| comparator_offset (3 sigma, 30 samples) | within 20 mV | -13.7 to 4.0 | | | schematic | met |
+| carrier_gain | at least 50 dB | 62.6 | 64.6 | 59.1 | extracted core | met |
+| gain_range | at least 24 dB | 26.3 | 26.1 | 27.0 | extracted core | met |
+| gain_monotonic (smallest step) | at least 0.1 dB | 3.91 | 3.96 | 4.02 | extracted core | met |
+| input_noise | at most 32 nV/rtHz | 25.3 | 23.4 | 29.0 | extracted core | met |
+| main_tt_swing | at least 80 mV | 628.5 | | | extracted core | met |
+| main_tt_errors | 0 bits | 0 | | | extracted core | met |
+| main_swing | at least 80 mV | 628.5 | 1124.4 | 205.8 | extracted core | met |
+| main_errors | 0 bits | 0 | 0 | 0 | extracted core | met |
+| comparator_offset (3 sigma, 30 samples) | within 20 mV | -6.6 to 9.6 | | | schematic | met |
 | opamp_phase_margin | at least 55 deg | 67.8 | 72.7 | 63.1 | schematic | met |
-| reference_buffer_phase_margin | at least 55 deg | | | | | pending, no loop-gain bench |
-| startup | at most 2 ms | | | | | pending, not measured |
-| calibration_30uv_settle | at most 16 ms | 0.0 | | | schematic | met |
-| calibration_30uv_window | at least 0 mV | 237.1 | | | schematic | met |
-| calibration_300uv_settle | at most 16 ms | 5.8 | | | schematic | met |
-| calibration_300uv_window | at least 0 mV | 390.2 | | | schematic | met |
-| supply_current | at most 11 uA | 9.59 | | | schematic | met |
+| reference_buffer_phase_margin | at least 55 deg | 73.1 | 73.1 | 73.4 | schematic | met |
+| startup | at most 2 ms | 0.61 | 1.15 | 0.58 | schematic | met |
+| calibration_30uv_settle | at most 16 ms | 0.0 | | | extracted core | met |
+| calibration_30uv_window | at least 0 mV | 274.7 | | | extracted core | met |
+| calibration_300uv_settle | at most 16 ms | 5.8 | | | extracted core | met |
+| calibration_300uv_window | at least 0 mV | 390.9 | | | extracted core | met |
+| supply_current | at most 11 uA | 10.1 | | | schematic | met |
 | model_agreement | at most 1 dB | | | | | pending, no model |
 | sensitivity (stretch) | at most 19 uV rms | | | | | not built |
 | logic_bench, logic_reset | 0 | | | | | pending, no logic bench |
 | logic_setup_slack, logic_hold_slack, logic_route | at least 0 ns, 0 | | | | | pending, no flow |
 
-The 30 uV tone settles in 0 ms because code 6 already holds its envelope between the two levels.
+The 30 uV tone settles in 0 ms because code 6 already holds its envelope between the two levels. The supply bench, the loop benches and the comparator benches contain no lna or cbamp, so their figures are schematic only.
 
 The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| mixer_noise_ratio | at most 0.4 | 0.290 | 0.248 | 0.355 | met |
-| overload_headroom | at least 0 mV | 268.0 | 158.1 | 369.1 | met |
-| lna_tail_margin | at least 0 mV | 238.5 | 244.9 | 220.9 | met |
+| mixer_noise_ratio | at most 0.4 | 0.276 | 0.247 | 0.326 | met |
+| overload_headroom | at least 0 mV | 274.5 | 179.3 | 369.4 | met |
+| lna_tail_margin | at least 0 mV | 235.8 | 244.3 | 215.8 | met |
 | lna_input_bias | within 20 mV | 0.0 | 0.0 | 0.0 | met |
-| envelope_ripple | at most 5 mV | 1.17 | 0.02 | 0.51 | met |
-| vref_loop_margin (step estimate) | at least 45 deg | 56.8 | 59.4 | 54.4 | met |
-| main_swing_mismatch (3 samples, tt) | at least 80 mV | 639.5 to 764.1 | | | met |
+| envelope_ripple | at most 5 mV | 1.13 | 1.17 | 0.59 | met |
+| main_swing_mismatch (3 samples, tt) | at least 80 mV | 499 to 670 | | | met |
 | main_errors_mismatch (3 samples, tt) | 0 bits | 0 | | | met |
-| mismatch_carrier_gain (30 samples) | at least 54.8 dB | 61.13 to 64.21 | | 56.82 to 59.87 | met |
-| mismatch_v0 (30 samples) | 0.45 to 0.70 V | 0.511 to 0.602 | 0.474 to 0.575 | 0.550 to 0.628 | met |
+| mismatch_carrier_gain (30 samples) | at least 54.8 dB | 61.5 to 63.5 | | 58.1 to 60.0 | met |
+| mismatch_v0 (30 samples) | 0.45 to 0.70 V | 0.510 to 0.601 | 0.474 to 0.575 | 0.549 to 0.628 | met |
+| comparator_offset_corners (3 sigma, 10 samples) | within 20 mV | | -8.3 to 8.0 | -10.3 to 14.0 | met |
+| comparator_offset_overload (3 sigma, 10 samples) | within 20 mV | -16.7 to 0.4 | | | met |
+| bias_unit | 90 to 110 nA | 101.5 | 96.0 | 106.6 | met |
+| lna_gain | at least 18 dB | 21.3 | 22.3 | 19.7 | met |
+| cbamp_gain | at least 13 dB | 15.1 | 15.8 | 13.8 | met |
+| cbamp_pole | 100 to 200 kHz | 137.0 | 110.7 | 173.2 | met |
+| vga_range | at least 12.5 dB | 13.3 | 13.1 | 13.7 | met |
+| vga_highpass | at most 8 kHz | 1.98 | 3.04 | 1.64 | met |
+| mixer_a2 | at least 30 uA/V2 | 49.9 | 60.7 | 37.3 | met |
+| opamp_gain | at least 60 dB | 85.2 | 85.0 | 82.1 | met |
+| bbfb_pole | 350 to 1400 Hz | 697 | 574 | 869 | met |
+| comparator_decision | at most 1 us | 0.043 | 0.058 | 0.043 | met |
+| refmux_settle | at most 50 us | 0.16 | 0.21 | 0.10 | met |
 
-The ss_cold ripple comes from an envelope clipped near the supply, where there is no ripple to see.
+The ss_cold ripple is read from an envelope near the op-amp's upper limit, where the ripple is compressed, so it says little about the filter.
 
-In that run, the ook deck took 73 s at tt, 83 s at ss_cold and 75 s at ff_hot, cal_30uv took 82 s and cal_300uv 98 s. These are wall times of one ngspice thread, read from the run folders' file times, with eight runs sharing eight cores. The whole sign-off run took 212 s of simulation.
+### Drawn core
+
+| Cell | Area | Extracted wiring capacitance | Row in its own configuration, tt / ss_cold / ff_hot | Verdict |
+|---|---|---|---|---|
+| lna | 32132 um2 | 838.7 fF | lna_gain 21.3 / 22.3 / 19.7 dB (at least 18) | SIGNOFF PASS, with the planted layout fault caught by LVS |
+| cbamp | 11641 um2 | 261.9 fF | cbamp_gain 15.1 / 15.8 / 13.8 dB (at least 13) | SIGNOFF PASS |
+
+Both pass Magic's full rules and the kit's KLayout deck with no error, and netgen matches. The same rows with every block on its schematic (`signoff sim signoff/savwake.toml carrier noise gain_steps --schematic`, commit c835628) give, at tt, ss_cold and ff_hot:
+
+| Row | Schematic | Extracted core |
+|---|---|---|
+| carrier_gain (dB) | 62.5 / 65.3 / 58.1 | 62.6 / 64.6 / 59.1 |
+| input_noise (nV/rtHz) | 25.4 / 22.5 / 30.3 | 25.3 / 23.4 / 29.0 |
+| gain_range (dB) | 26.3 / 26.2 / 26.9 | 26.3 / 26.1 / 27.0 |
+| mixer_noise_ratio | 0.280 / 0.241 / 0.344 | 0.276 / 0.247 / 0.326 |
+
+The extracted core gains about 1 dB at ff_hot and loses 0.9 nV/rtHz of noise there, because Magic extracts every tail finger as its own 1 um device, and at 70 C separate fingers carry about 5% more current than one multi-finger device of the same total width in the kit's model. The crossings of the ranges are in `doc/crossings.rst`.
+
+### Run time
+
+CI took 640 s in all on eight cores, while three other jobs shared the machine. In that run the ook deck took about 180 s at each corner, cal_30uv 264 s and cal_300uv 330 s, as wall times of one ngspice thread read from the run folders' file times. With the machine to itself the previous run took 571 s.
 
 ## Use
 
@@ -85,4 +117,4 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 One bench at one corner runs with `signoff sim signoff/savwake.toml BENCH --corner tt`.
 
-The design failures met so far are in `doc/failures.rst`, and the findings of the design review with the test that covers each are in `doc/design_review.rst`.
+The design failures met so far are in `doc/failures.rst`, the findings of the design review with the test that covers each are in `doc/design_review.rst`, and the crossings of the ranges in `doc/crossings.rst`. `make crossings` runs them again, outside CI.
