@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout test pytest signoff run crossings clean
+.PHONY: all logic reset_test flow layout test pytest signoff run crossings clean
 
 all: logic layout
 
@@ -11,6 +11,18 @@ logic: build/logic/savwake_cal.vvp
 build/logic/savwake_cal.vvp: logic/savwake_cal.sv logic/savwake_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s savwake_cal_cosim $^
+
+# CAL_SOURCE can name another copy of the controller, to see the reset test fail
+CAL_SOURCE ?= logic/savwake_cal.sv
+
+reset_test:
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/savwake_cal_reset.vvp -s savwake_cal_reset_tb \
+		$(CAL_SOURCE) logic/savwake_cal_reset_tb.sv
+	vvp -n build/logic/savwake_cal_reset.vvp
+
+flow:
+	logic/flow.sh
 
 layout: build/layout/lna.gds build/layout/cbamp.gds
 
