@@ -128,3 +128,9 @@ First decision lost after the operating point
 
 Ripple read from the comparator's kickback
    The first ripple figure (62 mV) held the 35 mV spikes that the comparator's clock edges put on env. Leaving out 30 us after each clock edge gave 2.5 mV at tt, but the measurement tests showed that the spikes still leaked into the moving-average trend, that kickback during the clock's rise still counted, and that the window's end looked past the mark. The measurement now leaves out every sample from half a ripple period before each edge to 30 us after it, in the trend too, and ends half a period before the mark's end (1.8 mV at tt).
+
+Logic flow
+----------
+
+Per-corner slack script stopped at its first line
+   Sourcing the flow's ``read_liberty.tcl`` in a session of its own stopped with ``invalid command name "env_var_exists_and_non_empty"``. That helper is defined in the flow's ``util.tcl``, which the flow's own steps load first. The script now sources ``util.tcl`` before ``read_liberty.tcl``.
