@@ -53,6 +53,7 @@ write noise_spot.raw
 
 * noise at the mixer input, 1 kHz to 10 MHz, against the 30 uV signal there
 noise v(xtop.vga2p, xtop.vga2n) vsrc dec 20 1k 10meg
+wrdata noise_density.txt noise2.onoise_spectrum noise2.inoise_spectrum
 
 let mixer_noise_uv = onoise_total*1e6
 let mixer_signal_uv = 30*ac1.carrier_gain
