@@ -1,0 +1,843 @@
+savwake ultrasonic wake-up receiver channel
+===========================================
+
+savwake is an always-on receiver channel for 40.6 kHz ultrasound, placed in the SKY130 analog subsystem of a low-power microcontroller. It takes a 250 bps on-off-keyed carrier from a PVDF transducer in an off-chip LC tank and delivers a baseband envelope, a comparator decision every millisecond and, with its calibration controller, a settled gain code. It runs from one 1.8 V supply and draws about 10 uA.
+
+The channel is a port to SKY130 at 1.8 V of the 0.6 V, 65 nm weak-inversion self-mixing receiver described in the thesis, section 3.2 (Ultrasonic Wake-up Receiver IC Design). The thesis is K. Yadav, "Ultrasound Data Communications for Ultra-low-power Wake-up in Sensor Nodes", Ph.D. dissertation, Columbia University, 2012.
+
+This release contains the analog channel and the calibration controller. The 5-bit SAR converter on the envelope and the packet correlator are not part of it.
+
+Block diagram
+-------------
+
+::
+
+   tank  +-----+  +----------+ cap +------+ cap +------+ cap +-------+  +-------+ env +------------+ dout
+   ------| lna |--| cbamp+sf |-||--| vga1 |-||--| vga2 |-||--| mixer |--| bbamp |-----| comparator |-----> savwake_cal
+   inp/n +-----+  +----------+     +--+---+     +--+---+     +-------+  +-------+     +-----+------+
+                                      g1[1:0]      g2[1:0]                       vslice/vovl - refmux - ref_sel
+   ibias -> bias (mirrors every tail current)                                   clk (1 kHz) -+
+
+A resistive-load NMOS pair in weak inversion (lna) and a second NMOS pair with a band-limiting pole and source followers (cbamp) amplify the carrier. Two identical 2-bit VGAs follow, each behind a MIM coupling capacitor, so that no stage passes its offset on. A weak-inversion Gilbert cell multiplies the carrier with itself, so its output current holds the square of the envelope. A two-stage Miller op-amp in a resistive difference amplifier (bbamp, made of the opamp and bbfb blocks) turns that current into the envelope voltage env and sets its main pole near 700 Hz. A StrongARM comparator compares env with a reference that a transmission-gate multiplexer (refmux) takes from vslice or vovl, and decides on each rising edge of clk. Every tail current is a mirror of ibias.
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 12 20 50
+
+   * - Block
+     - Netlist
+     - Function
+   * - bias
+     - circuits/bias.spice
+     - nb and pb mirror rails from ibias, lna input common mode (vcm_in), buffered baseband reference (vref_bb, 0.31 of vdd)
+   * - lna
+     - circuits/lna.spice
+     - lvt NMOS pair, 1000 um2 of gate a side, res_high_po loads of 164 kOhm, 5.5 uA tail
+   * - cbamp
+     - circuits/cbamp.spice
+     - NMOS pair with 0.68 MOhm poly loads and a MIM capacitor across them for a pole near 135 kHz, then NMOS source followers
+   * - vga
+     - circuits/vga.spice
+     - NMOS pair with diode-connected PMOS loads, three switched PMOS branches that take current from the loads, steps near 4.4 dB (used twice)
+   * - mixer
+     - circuits/mixer.spice
+     - weak-inversion Gilbert-cell self-mixer, both ports fed from vga2 through MIM couplings, gates biased by pseudo-resistors
+   * - opamp
+     - circuits/opamp.spice
+     - two-stage Miller op-amp with an NMOS input pair and lvt PMOS loads
+   * - bbfb
+     - circuits/bbfb.spice
+     - 5.1 MOhm input and 30 MOhm feedback resistors, 7 pF MIM filter capacitors
+   * - comparator
+     - circuits/comparator.spice
+     - StrongARM latch with lvt input pair, output inverters and a NOR set-reset latch
+   * - refmux
+     - circuits/refmux.spice
+     - two transmission gates, a select inverter and a 0.5 pF MIM hold capacitor
+   * - savwake
+     - circuits/savwake.spice
+     - top level, instances of the blocks above and estimated wire loads
+   * - savwake_cal
+     - logic/savwake_cal.sv
+     - calibration controller (SystemVerilog)
+
+Pins
+----
+
+The pins are those of the subcircuit ``savwake``. The gain settings are drawn as separate bits.
+
+.. list-table:: Pins of savwake
+   :header-rows: 1
+   :widths: 16 10 22 52
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+     - single analog supply and ground
+   * - inp, inn
+     - input
+     - 0.7 V common mode, set inside
+     - IC input across the tank, to the lna gates
+   * - ibias
+     - input
+     - 500 nA into the pin
+     - bias current, drawn from vdd
+   * - clk
+     - input
+     - 0 / vdd, 1 kHz
+     - comparator clock, decision on the rising edge
+   * - vslice, vovl
+     - input
+     - V0 + 40 mV, V0 + 0.9 V
+     - slice and overload reference levels (V0 is the no-signal envelope)
+   * - ref_sel
+     - input
+     - CMOS
+     - 0 selects vslice, 1 selects vovl
+   * - g1_1, g1_0
+     - input
+     - CMOS
+     - gain setting of vga1 (g1[1:0])
+   * - g2_1, g2_0
+     - input
+     - CMOS
+     - gain setting of vga2 (g2[1:0])
+   * - env
+     - output
+     - V0 to V0 + 1.0 V
+     - baseband envelope, op-amp output
+   * - dout
+     - output
+     - CMOS
+     - 1 when env is above the selected reference, held until the next rising edge of clk
+
+The calibration controller ``savwake_cal`` has the ports clk, rst_n (active-low reset) and dout as inputs, and g1[1:0], g2[1:0], ref_sel, cal_done and overload as outputs. Its gain and select outputs drive the pins of the same names.
+
+Operating conditions
+--------------------
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Quantity
+     - Value
+     - Note
+   * - Supply voltage
+     - 1.7 to 1.9 V
+     - 1.8 V typical
+   * - Temperature
+     - 0 to 70 C
+     -
+   * - Bias current
+     - 500 nA
+     - into ibias, from a source referred to vdd
+   * - Clock
+     - 1 kHz, 0 to vdd
+     - the controller acts on the falling edge
+   * - Slice level
+     - V0 + 40 mV
+     - V0 lies between 0.45 and 0.70 V at every corner and mismatch sample
+   * - Overload level
+     - V0 + 0.9 V
+     -
+   * - Transducer
+     - PVDF film, 1.14 nF
+     - lumped model
+   * - Tank
+     - 10 mH and 0.41 nF, off chip
+     - Q of 14 and 36.3 kOhm parallel resistance with the film
+   * - Input level
+     - rms voltage across the tank at 40.6 kHz
+     - 30 uV at the sensitivity of the main function
+   * - Data
+     - on-off keying at 250 bps
+     - 4 ms a bit
+
+The testbenches drive the tank from a voltage source behind 10 MOhm that floats from inn to inp, because a source returned to ground would pull the input common mode down through that resistor. Digital inputs reach the pins through 1 kOhm with 10 ns edges. V0 is found in a run without signal at the same corner and mismatch seed, and the two reference levels are set from it. This stands for a trim of a later release.
+
+Sign-off runs three corners of process, supply and temperature, with the kit's resistor and capacitor corners moved against the transistors.
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 14 12 12 14 24
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.7 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.9 V
+     - 70 C
+     - low
+
+Operation
+---------
+
+The tank resonates with the film capacitance at the carrier and presents its voltage to the lna gates. The carrier band (lna, cbamp, vga1 and vga2) has about 62 dB of gain at code 6 and tt. Its noise bandwidth is limited by the cbamp pole, to keep the integrated noise at the mixer input well below the signal there, because the square law would turn that noise into a pedestal on the envelope.
+
+The mixer's differential output current is its conversion gain a2 times the mean square of its input, and bbfb turns it into env with a transimpedance near 8.2 MOhm. Every dB of carrier gain is therefore two dB of envelope. A mark raises env above V0 and a space lets it fall back. The second pole near 10 kHz at the mixer output keeps the 81.2 kHz ripple on env small. A bit is decided by the majority of the three comparator decisions in its last three quarters.
+
+Gain codes
+~~~~~~~~~~
+
+The gain code runs from 0 to 6 in steps near 4 dB. The lower three steps raise vga1 and the upper three raise vga2. The gains below are the carrier-band gain from the IC input to the mixer input at 40.6 kHz, with the lna and cbamp simulated from their extracted layout.
+
+.. written by doc/table.py (gain codes), edit that script rather than this table
+
+.. list-table:: Carrier-band gain by code, extracted lna and cbamp
+   :header-rows: 1
+   :widths: 6 5 5 8 8 8 20
+
+   * - Code
+     - g1
+     - g2
+     - tt (dB)
+     - ss_cold (dB)
+     - ff_hot (dB)
+     - Run
+   * - 0
+     - 0
+     - 0
+     - 36.3
+     - 38.3
+     - 32.1
+     - signoff run of commit 568cbf9, 2026-12-22
+   * - 1
+     - 1
+     - 0
+     - 41.0
+     - 43.1
+     - 36.8
+     - signoff run of commit 568cbf9, 2026-12-22
+   * - 2
+     - 2
+     - 0
+     - 45.0
+     - 47.0
+     - 40.8
+     - signoff run of commit 568cbf9, 2026-12-22
+   * - 3
+     - 3
+     - 0
+     - 49.5
+     - 51.3
+     - 45.7
+     - signoff run of commit 568cbf9, 2026-12-22
+   * - 4
+     - 3
+     - 1
+     - 54.2
+     - 56.2
+     - 50.4
+     - signoff run of commit 568cbf9, 2026-12-22
+   * - 5
+     - 3
+     - 2
+     - 58.1
+     - 60.2
+     - 54.4
+     - signoff run of commit 568cbf9, 2026-12-22
+   * - 6
+     - 3
+     - 3
+     - 62.5
+     - 64.4
+     - 59.1
+     - signoff run of commit 568cbf9, 2026-12-22
+
+.. end of gain codes
+
+.. figure:: gain_steps.png
+
+   Carrier-band gain against code at the three corners, extracted lna and cbamp, other blocks schematic. Signoff run of commit 568cbf9, 2026-12-22.
+
+Calibration
+~~~~~~~~~~~
+
+``savwake_cal`` acts on the falling edge of clk, half a period after each decision. A receiver that is always on is released from reset in silence, so the controller waits for the preamble tone before it changes anything.
+
+.. list-table:: Calibration states
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - State
+     - Action
+     - Leaves when
+   * - LISTEN
+     - code 6, vslice selected
+     - two decisions in a row are above vslice, then vovl is selected
+   * - STEP
+     - one decision is read against vovl
+     - a decision above vovl lowers the code by one (to SETTLE), and two clean decisions in a row end the calibration (to HOLD)
+   * - SETTLE
+     - one decision is skipped while env follows the new code
+     - after one clock period, to STEP
+   * - HOLD
+     - code held, vslice selected, cal_done asserted
+     - reset only
+
+The code never goes below 0. Two overloads in a row at code 0 also end the calibration, with cal_done and overload both asserted, because the input is then too large for any code. In the testbenches the controller runs in ngspice's d_cosim with Icarus Verilog, and its outputs reach the channel through kit standard-cell buffers (sky130_fd_sc_hd__buf_2) at transistor level. The calibration testbenches start from a supply ramp with every node at 0 V.
+
+.. figure:: calibration.png
+
+   Calibration record at tt for 30 uV and 300 uV rms tones: env, the two reference levels and the gain code, whole circuit with the lna and cbamp extracted and the controller in d_cosim. At 30 uV code 6 already holds env between the levels. At 300 uV the code steps down to 1. Signoff run of commit 568cbf9, 2026-12-22.
+
+Electrical characteristics
+--------------------------
+
+The tables give the specification's rows and the project's own design rows, each with its limit and its figure at the three corners. Where a row is judged over mismatch samples, the column gives the range of the samples. The comparator offset rows give the mean less and plus three sigma.
+
+The Netlist column says what the testbench simulated. Every block is simulated at transistor level from its schematic netlist, with estimated wire loads, except the lna and cbamp, which are drawn. Wherever a testbench contains them, they are simulated from a C-only extraction of their layout ("extracted lna and cbamp"). Rows marked model or logic belong to the Verilog-A model and the logic flow, which are not built yet. Noise comes from ngspice's .noise analysis, because ngspice devices are silent in transient, so every noise figure of a clocked path is an estimate.
+
+.. written by doc/table.py (characteristics), edit that script rather than this table
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 12 30 9 7 7 7 9 11 8
+
+   * - Row
+     - Definition
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+     - Run
+     - Status
+   * - carrier_gain
+     - carrier-band gain, LNA input to mixer input, 40.6 kHz, code 6; LNA and carrier-band stage extracted once drawn (transistors)
+     - at least 50 dB
+     - 62.57
+     - 64.46
+     - 59.09
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - gain_range
+     - carrier-band gain at code 6 over code 0, 40.6 kHz (schematic)
+     - at least 24 dB
+     - 26.26
+     - 26.14
+     - 27
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - gain_monotonic
+     - smallest gain step between adjacent codes 0 to 6; every step raises the gain (schematic)
+     - at least 0.1 dB
+     - 3.914
+     - 3.962
+     - 4.024
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - input_noise
+     - chain input-referred noise at the IC input, 40.6 kHz, tank resistance noiseless; .noise, core extracted once drawn
+     - at most 32 nV/rtHz
+     - 25.33
+     - 23.39
+     - 29.04
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - main_tt_swing
+     - lowest mark envelope minus highest space envelope, whole circuit (transistors)
+     - at least 80 mV
+     - 619.1
+     -
+     -
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - main_tt_errors
+     - bits of the 8-bit pattern decided wrongly by the comparator, whole circuit (transistors)
+     - at most 0
+     - 0
+     -
+     -
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - main_swing
+     - lowest mark envelope minus highest space envelope, whole circuit (transistors)
+     - at least 80 mV
+     - 619.1
+     - 1103
+     - 203.6
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - main_errors
+     - bits of the 8-bit pattern decided wrongly by the comparator, whole circuit (transistors)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - comparator_offset (30 samples)
+     - input offset before trim, mean plus and minus three sigma over fixed-seed mismatch samples (transistors)
+     - \-20 to 20 mV
+     - \-6.596 to 9.563
+     -
+     -
+     - schematic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - opamp_phase_margin
+     - loop-gain phase margin of the baseband op-amp in its feedback network, loaded by the comparator (transistors)
+     - at least 55 deg
+     - 67.85
+     - 72.72
+     - 63.09
+     - schematic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - reference_buffer_phase_margin
+     - loop-gain phase margin of the vref_bb reference buffer in its baseband load, from a loop-gain probe, not from a step (transistors)
+     - at least 55 deg
+     - 73.07
+     - 73.14
+     - 73.41
+     - schematic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - startup
+     - from the end of a 100 us supply ramp, all nodes starting at 0 V, until env and every capacitively coupled gate of the vgas and mixer stay within 10 mV of their idle operating point (transistors)
+     - at most 2 ms
+     - 0.609
+     - 1.149
+     - 0.581
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - calibration_30uv_settle
+     - 30 uV rms preamble tone: from calibration start to the last code change, the code then held to the end of the run
+     - at most 16 ms
+     - 0
+     -
+     -
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - calibration_30uv_window
+     - 30 uV rms tone: envelope after settling, the lesser of its distance above the slice level and below the overload level
+     - at least 0 mV
+     - 284.2
+     -
+     -
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - calibration_300uv_settle
+     - 300 uV rms preamble tone: from calibration start to the last code change, the code then held to the end of the run
+     - at most 16 ms
+     - 5.8
+     -
+     -
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - calibration_300uv_window
+     - 300 uV rms tone: envelope after settling, the lesser of its distance above the slice level and below the overload level
+     - at least 0 mV
+     - 384.3
+     -
+     -
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - supply_current
+     - mean current from the 1.8 V supply with no signal, comparator clocked, bench bias current included; from a transient
+     - at most 11 uA
+     - 10.07
+     -
+     -
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - model_agreement
+     - magnitude of the difference between the Verilog-A model and the transistors on carrier-band gain at 40.6 kHz, code 6
+     - at most 1 dB
+     -
+     -
+     -
+     - model
+     - signoff run of commit 568cbf9, 2026-12-22
+     - pending: the Verilog-A model is not written yet
+   * - sensitivity
+     - estimated input for 10 dB output SNR, from .noise and the model (an estimate: ngspice has no periodic noise)
+     - at most 19 uV rms
+     -
+     -
+     -
+     - model
+     - signoff run of commit 568cbf9, 2026-12-22
+     - not measured: there is no model bench yet (stretch row, gates nothing)
+   * - logic_bench
+     - failed checks of the self-checking calibration bench around the receiver model
+     - at most 0
+     -
+     -
+     -
+     - logic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - pending: the self-checking logic bench is not written yet
+   * - logic_reset
+     - outputs still unknown after reset in the Icarus reset test
+     - at most 0
+     -
+     -
+     -
+     - logic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - pending: the Icarus reset test is not written yet
+   * - logic_setup_slack
+     - worst setup slack of the routed calibration logic at the slow and fast corners, 5% derate
+     - at least 0 ns
+     -
+     -
+     -
+     - logic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - pending: the logic flow script is not written yet
+   * - logic_hold_slack
+     - worst hold slack of the routed calibration logic at the slow and fast corners, 5% derate
+     - at least 0 ns
+     -
+     -
+     -
+     - logic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - pending: the logic flow script is not written yet
+   * - logic_route
+     - routing and antenna violations of the routed calibration logic
+     - at most 0
+     -
+     -
+     -
+     - logic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - pending: the logic flow script is not written yet
+
+.. list-table:: Design rows of the project
+   :header-rows: 1
+   :widths: 12 30 9 7 7 7 9 11 8
+
+   * - Row
+     - Definition
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+     - Run
+     - Status
+   * - mixer_noise_ratio
+     - amplifier noise at the mixer input, 1 kHz to 10 MHz, over the 30 uV signal there, code 6
+     - at most 0.4
+     - 0.2734
+     - 0.2442
+     - 0.3234
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - overload_headroom
+     - upper limit of env less the overload level, comparator offset and noise pedestal (estimated with a tone of the noise's mean square)
+     - at least 0 mV
+     - 276.2
+     - 182.6
+     - 370.1
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - lna_tail_margin
+     - lna tail drain-source voltage over its saturation voltage, with the floating source across the tank
+     - at least 0 mV
+     - 235.8
+     - 244.3
+     - 215.8
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - lna_input_bias
+     - lna gate common mode less vcm_in, with the floating source across the tank
+     - \-20 to 20 mV
+     - 0
+     - 0
+     - 0
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - envelope_ripple
+     - 81.2 kHz ripple on env in a mark, peak to peak, comparator kickback left out
+     - at most 5 mV
+     - 1.112
+     - 1.193
+     - 0.58
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - main_swing_mismatch (3 samples)
+     - the main function's envelope swing with fixed-seed mismatch, levels trimmed to each sample's own V0
+     - at least 80 mV
+     - 506.7 to 663.7
+     -
+     -
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - main_errors_mismatch (3 samples)
+     - bits decided wrongly with fixed-seed mismatch, levels trimmed to each sample's own V0
+     - at most 0
+     - 0
+     -
+     -
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - mismatch_carrier_gain (30 samples)
+     - carrier-band gain at code 6 with fixed-seed mismatch; 54.8 dB is the gain at which the ff_hot ook swing falls to 80 mV by the square law
+     - at least 54.8 dB
+     - 61.51 to 63.42
+     -
+     - 57.99 to 59.96
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - mismatch_v0 (30 samples)
+     - no-signal envelope V0 with fixed-seed mismatch
+     - 0.45 to 0.7 V
+     - 0.5104 to 0.6005
+     - 0.4737 to 0.5749
+     - 0.5486 to 0.6277
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - comparator_offset_corners (10 samples)
+     - comparator offset at the slice level, 3 sigma about the mean over fixed-seed samples
+     - \-20 to 20 mV
+     -
+     - \-8.282 to 7.982
+     - \-10.32 to 14.02
+     - schematic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - comparator_offset_overload (10 samples)
+     - comparator offset at the overload level, 3 sigma about the mean over fixed-seed samples
+     - \-20 to 20 mV
+     - \-16.7 to 0.4042
+     -
+     -
+     - schematic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - bias_unit
+     - unit current of the nb rail, which every tail multiplies
+     - 90 to 110 nA
+     - 101.5
+     - 95.97
+     - 106.6
+     - schematic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - lna_gain
+     - lna gain at 40.6 kHz, loaded by the cbamp
+     - at least 18 dB
+     - 21.32
+     - 22.35
+     - 19.74
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - cbamp_gain
+     - cbamp gain at 40.6 kHz after the followers, loaded by vga1
+     - at least 13 dB
+     - 15.06
+     - 15.73
+     - 13.76
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - cbamp_pole
+     - band-limiting pole of the cbamp loads
+     - 100 to 200 kHz
+     - 125.1
+     - 101
+     - 158
+     - extracted lna and cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - vga_range
+     - gain of one vga at setting 3 over setting 0, 40.6 kHz
+     - at least 12.5 dB
+     - 13.28
+     - 13.08
+     - 13.7
+     - extracted cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - vga_highpass
+     - high-pass corner of the vga input coupling
+     - at most 8 kHz
+     - 1.984
+     - 3.041
+     - 1.641
+     - extracted cbamp
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - mixer_a2
+     - mixer conversion gain, differential output current over the mean square of the input; 40 uA/V2 at typical less the quarter that 70 C takes
+     - at least 30 uA/V2
+     - 49.88
+     - 60.74
+     - 37.28
+     - schematic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - opamp_gain
+     - open-loop gain of the baseband op-amp
+     - at least 60 dB
+     - 85.17
+     - 84.99
+     - 82.08
+     - schematic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - bbfb_pole
+     - main envelope pole of the baseband network
+     - 350 to 1400 Hz
+     - 697.3
+     - 573.9
+     - 869
+     - schematic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - comparator_decision
+     - time from the clock edge to a decision on 5 mV at the slice level
+     - at most 1 us
+     - 0.043
+     - 0.058
+     - 0.043
+     - schematic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+   * - refmux_settle
+     - time for the reference to come within 1 mV of the overload level after ref_sel rises
+     - at most 50 us
+     - 0.1604
+     - 0.2102
+     - 0.0963
+     - schematic
+     - signoff run of commit 568cbf9, 2026-12-22
+     - met
+
+.. end of characteristics
+
+The 30 uV calibration settles in 0 ms because code 6 already holds its envelope between the two levels. At ss_cold, env clips near the supply in a mark, which is why the ss_cold swing is the largest and its ripple is read on a clipped envelope.
+
+.. figure:: ook_envelope.png
+
+   Envelope of the 8-bit pattern 01011100 at 30 uV rms and code 6 at the three corners, with the comparator's decisions at tt, whole circuit with the lna and cbamp extracted. Signoff run of commit 568cbf9, 2026-12-22.
+
+.. figure:: input_noise.png
+
+   Input-referred noise density against frequency at code 6, from the IC input to the mixer input, with the tank resistance noiseless, lna and cbamp extracted. The output noise of the noise testbench is referred to its source by ngspice and brought to the IC input by the transfer of the tank and the lna input, computed from their element values. At 40.6 kHz the curves agree with the testbench's input_noise figure within 1%. From ``signoff sim`` runs of the noise testbench at commit e1e27f9, 2026-12-22, whose figures equal those of the signoff run of commit 568cbf9.
+
+Layout
+------
+
+The lna and cbamp are drawn by ``layout/draw.py`` with gdstk. The lna input pair is a common-centroid quad (ABBA over BAAB) with dummy fingers at its row ends and the tail beside it, and its load resistors are interdigitated. Long poly resistors are straight segments joined by metal, so that the extracted value is the drawn one. The cbamp pair is common-centroid too. Both cells pass Magic's full rule deck and the kit's KLayout deck with no error, and netgen matches them with their schematics. Density and antenna rules were not run. Wire resistance is not extracted, only capacitance.
+
+.. written by doc/table.py (layout), edit that script rather than this table
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+   :widths: 8 8 8 10 14 16 16
+
+   * - Block
+     - Area (um2)
+     - Wiring C (fF)
+     - DRC
+     - LVS
+     - Gain, extracted (dB, tt / ss_cold / ff_hot)
+     - Run
+   * - lna
+     - 32132
+     - 839
+     - no violation
+     - 17 devices and 8 ports match
+     - 21.32 / 22.35 / 19.74
+     - signoff run of commit 568cbf9, 2026-12-22
+   * - cbamp
+     - 11775
+     - 266
+     - no violation
+     - 16 devices and 7 ports match
+     - 15.06 / 15.71 / 13.78
+     - signoff run of commit 568cbf9, 2026-12-22
+
+.. end of layout
+
+.. figure:: lna_layout.png
+
+   lna layout, drawn by doc/layout_png.py from the GDS that layout/draw.py writes at commit 568cbf9.
+
+.. figure:: cbamp_layout.png
+
+   cbamp layout, drawn by doc/layout_png.py from the GDS that layout/draw.py writes at commit 568cbf9.
+
+What the port changed
+---------------------
+
+Supply and headroom
+~~~~~~~~~~~~~~~~~~~
+
+The published receiver runs from 0.6 V, and its first stage uses 260 kOhm loads because a larger drop would not fit in that supply (the thesis, section 3.2.1, Low Noise Amplifier Design). Its fixed-gain stages are PMOS-loaded pairs with common-mode feedback, buffered by diode-loaded pairs (the thesis, section 3.2.2, Carrier-band Amplifiers). At 1.8 V the same weak-inversion stages have room for long tail devices with saturation margin, resistive loads with a 0.45 V drop, and source followers. The carrier band is therefore one resistive-load lna, one resistive-load cbamp with followers, and two VGAs, with no common-mode feedback. The larger supply costs power, because the current no longer sees 0.6 V but 1.8 V. The channel draws about 10 uA, or 18 uW, where the published receiver takes 4.4 uW including its converter (the thesis, section 3.3, Experimental Results).
+
+The higher supply also moves the inputs of the baseband op-amp to 1.1 to 1.4 V, which is why it has an NMOS input pair and lvt PMOS loads. The mixer's NMOS devices sit in isolated p-wells with the body on their own level, because a body on vss would need about 1.65 V of upper gate bias at ss_cold.
+
+Flicker noise
+~~~~~~~~~~~~~
+
+The published first stage uses input devices of 80 um by 0.12 um and places the flicker corner near 6 kHz (the thesis, section 3.2.1, Low Noise Amplifier Design). The flicker noise of the kit's nfet_01v8 at 40.6 kHz is about 240 nV/rtHz divided by the square root of the gate area in um2, so each lna input device needs at least 600 um2. The lna has 1000 um2 of gate a side, in four groups of ten fingers. The pair is nfet_01v8_lvt, which gives about a fifth less thermal noise power than nfet_01v8 at this current. Its flicker model is lower still, but the area stays sized for nfet_01v8. The cbamp pair has 240 um2 a device, and every current source whose noise reaches the signal differentially has at least 10 um2.
+
+Resistors and capacitors
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every resistor that sets a gain is res_high_po. Its temperature coefficient of about +0.5e-3 per K is modelled in ngspice and partly offsets the fall of weak-inversion gm with temperature. res_xhigh_po would be smaller, but ngspice drops its temperature coefficient, so it would hide the loss of gain at 70 C. The published baseband also uses poly resistors, of several MOhm, for low flicker noise (the thesis, section 3.2.3, Base-band Amplifiers, Self-mixer and 5-bit SAR ADC).
+
+Every capacitor is the kit's MIM capacitor (cap_mim_m3_1). Three MIM couplings, each with a high-value bias element to the next block's common mode, keep offsets from growing along the chain. They replace the switched-resistor offset cancellation of the published baseband. Their high-pass corners stay below 8 kHz at every corner. MIM also sets the cbamp pole, the envelope poles in bbfb and the mixer output, the op-amp compensation and the refmux hold capacitor.
+
+Pending rows
+------------
+
+The Verilog-A model, the logic's self-checking bench and reset test, and the OpenROAD flow of the controller are not built yet. Their rows stand in the tables above as pending, with the reason, and no figure is given for them. The sensitivity row is a stretch row that needs the model, and gates nothing. No release is cut while a row is pending.
+
+Licence
+-------
+
+savwake is licensed under the Apache License, version 2.0 (Apache-2.0). The licence text is in ``LICENSE`` at the top of the repository.
+
+Refreshing the figures
+----------------------
+
+The written tables are rewritten from a run folder by ``python3 doc/table.py RUN "signoff run of commit NNNNNNN, YYYY-MM-DD"``, where RUN holds the savwake, lna and cbamp folders of one sign-off run. The plots are rewritten by ``python3 doc/plots.py RUN/savwake``, which prints every file that it reads. The captions then need the new run's name.

@@ -4,6 +4,8 @@ savwake is an always-on 40.6 kHz ultrasonic wake-up receiver channel for the SKY
 
 The design is a port of a published 0.6 V, 65 nm weak-inversion self-mixing receiver to SKY130 at 1.8 V. It runs from 1.7 to 1.9 V and 0 to 70 C.
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is licensed under the Apache License 2.0 (Apache-2.0, [LICENSE](LICENSE)).
+
 ```
  tank  +-----+  +----------+ cap +------+ cap +------+ cap +-------+  +-------+ env +------------+ dout
  ------| lna |--| cbamp+sf |-||--| vga1 |-||--| vga2 |-||--| mixer |--| bbamp |-----| comparator |-----> savwake_cal
