@@ -811,14 +811,14 @@ What the port changed
 Supply and headroom
 ~~~~~~~~~~~~~~~~~~~
 
-The published receiver runs from 0.6 V, and its first stage uses 260 kOhm loads because a larger drop would not fit in that supply (the thesis, section 3.2.1, Low Noise Amplifier Design). Its fixed-gain stages are PMOS-loaded pairs with common-mode feedback, buffered by diode-loaded pairs (the thesis, section 3.2.2, Carrier-band Amplifiers). At 1.8 V the same weak-inversion stages have room for long tail devices with saturation margin, resistive loads with a 0.45 V drop, and source followers. The carrier band is therefore one resistive-load lna, one resistive-load cbamp with followers, and two VGAs, with no common-mode feedback. The larger supply costs power, because the current no longer sees 0.6 V but 1.8 V. The channel draws about 10 uA, or 18 uW, where the published receiver takes 4.4 uW including its converter (the thesis, section 3.3, Experimental Results).
+The published receiver runs from 0.6 V, and its first stage uses 260 kOhm loads because a larger drop would not fit in that supply (the thesis, section 3.2.1, Low Noise Amplifier Design). Its fixed-gain stages are PMOS-loaded pairs with common-mode feedback, buffered by diode-loaded pairs (the thesis, section 3.2.2, Carrier-band Amplifiers). At 1.8 V the same weak-inversion stages have room for long tail devices with saturation margin, resistive loads with a 0.45 V drop, and source followers. The carrier band is therefore one resistive-load lna, one resistive-load cbamp with followers, and two VGAs, with no common-mode feedback. The same current costs three times the power at 1.8 V. The channel draws about 10 uA, or 18 uW, where the published receiver takes 4.4 uW including its converter (the thesis, section 3.3, Experimental Results).
 
-The higher supply also moves the inputs of the baseband op-amp to 1.1 to 1.4 V, which is why it has an NMOS input pair and lvt PMOS loads. The mixer's NMOS devices sit in isolated p-wells with the body on their own level, because a body on vss would need about 1.65 V of upper gate bias at ss_cold.
+The higher supply also moves the inputs of the baseband op-amp to 1.1 to 1.4 V, which is why it has an NMOS input pair and lvt PMOS loads. The mixer's NMOS devices sit in isolated p-wells with the body on their own level, because with the body on vss the upper bias diode would need about 1.65 V at ss_cold.
 
 Flicker noise
 ~~~~~~~~~~~~~
 
-The published first stage uses input devices of 80 um by 0.12 um and places the flicker corner near 6 kHz (the thesis, section 3.2.1, Low Noise Amplifier Design). The flicker noise of the kit's nfet_01v8 at 40.6 kHz is about 240 nV/rtHz divided by the square root of the gate area in um2, so each lna input device needs at least 600 um2. The lna has 1000 um2 of gate a side, in four groups of ten fingers. The pair is nfet_01v8_lvt, which gives about a fifth less thermal noise power than nfet_01v8 at this current. Its flicker model is lower still, but the area stays sized for nfet_01v8. The cbamp pair has 240 um2 a device, and every current source whose noise reaches the signal differentially has at least 10 um2.
+The published first stage uses input devices of 80 um by 0.12 um and places the flicker corner near 6 kHz (the thesis, section 3.2.1, Low Noise Amplifier Design). The flicker noise of the kit's nfet_01v8 at 40.6 kHz is about 240 nV/rtHz divided by the square root of the gate area in um2, so each lna input device needs at least 600 um2. The lna has 1000 um2 of gate a side, in four groups of ten fingers. The pair is nfet_01v8_lvt, which gives about a fifth less thermal noise power than nfet_01v8 at this current. Its flicker model is lower still, but the area stays sized for nfet_01v8. The cbamp pair has 240 um2 a device.
 
 Resistors and capacitors
 ~~~~~~~~~~~~~~~~~~~~~~~~
