@@ -4,3 +4,6 @@ cd "$(dirname "$0")/.."
 
 # reset test
 make -s reset_test
+
+# calibration cases around the receiver model
+python3 -m measure.logic_bench

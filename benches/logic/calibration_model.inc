@@ -1,0 +1,68 @@
+* calibration around the receiver model: model channel, transistor comparator
+* and refmux, controller in d_cosim
+.include params.spice
+.include channel.spice
+.include sky130_fd_sc_hd.spice
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 500n
+
+* transducer and tank, driven by a floating source behind 10 MOhm
+cfilm inp inn 1.14n
+ltank inp inn 10m
+ctank inp inn 0.41n
+rtank inp inn 36.3k
+bsig src inn v = {peak}*v(tone)*sin(2*pi*40.6k*time)
+rsrc src inp 10meg
+vtone tone 0 pwl(0 0 {tone_start} 0 {tone_start + 50u} 1 {tone_stop} 1 {tone_stop + 50u} 0)
+
+* source peak for the tone's rms level across the tank, as in the transistor
+* calibration benches
+.param omega={2*3.14159265*40.6k}
+.param conductance={1/36.3k + 1/9meg}
+.param susceptance={omega*(1.55n + 3.2p) - 1/(omega*10m)}
+.param peak={tone_uv*1e-6*sqrt(2)*sqrt((1 + 10meg*conductance)*(1 + 10meg*conductance) + (10meg*susceptance)*(10meg*susceptance))}
+
+* clock through 1 kOhm with 10 ns edges from 0.5 ms; reset released at 0.2 ms
+vck ckd 0 pulse(0 {vdd} 0.5m 10n 10n 0.5m 1m)
+rck ckd clk 1k
+vrst rst 0 pwl(0 0 0.2m 0 0.20001m {vdd})
+
+* controller in d_cosim, outputs through kit buffers and 1 kOhm
+.model controller d_cosim simulation="ivlng" sim_args=["savwake_cal.vvp"]
+abridge [clk rst dout] [dclk drst ddout] tologic
+.model tologic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+acal [dclk drst ddout] [dg11 dg10 dg21 dg20 dsel ddone dover] controller
+adac [dg11 dg10 dg21 dg20 dsel ddone dover] [ag11 ag10 ag21 ag20 asel cal_done overload] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
+xb11 ag11 0 0 vdd vdd bg11 sky130_fd_sc_hd__buf_2
+xb10 ag10 0 0 vdd vdd bg10 sky130_fd_sc_hd__buf_2
+xb21 ag21 0 0 vdd vdd bg21 sky130_fd_sc_hd__buf_2
+xb20 ag20 0 0 vdd vdd bg20 sky130_fd_sc_hd__buf_2
+xbsel asel 0 0 vdd vdd bsel sky130_fd_sc_hd__buf_2
+rg11 bg11 g11 1k
+rg10 bg10 g10 1k
+rg21 bg21 g21 1k
+rg20 bg20 g20 1k
+rsel bsel sel 1k
+
+* reference levels from this run's no-signal envelope, held from 0.1 ms
+vtrim trim 0 pwl(0 1 0.1m 1 0.11m 0)
+strim env hold trim 0 trimswitch
+.model trimswitch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+chold hold 0 1n
+bslice vslice 0 v = v(hold) + 0.04
+bovl vovl 0 v = v(hold) + 0.9
+
+xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout savwake_model
+cdout dout 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save env clk dout vslice vovl cal_done overload g11 g10 g21 g20
+run
+wrdata case.txt env clk dout vslice vovl cal_done overload g11 g10 g21 g20
+.endc

@@ -1,0 +1,5 @@
+logic bench case: 30 uV rms preamble tone from 1 ms
+.param tone_uv=30 tone_start=1m tone_stop=31m
+.tran 0.5u 30m 0 0.5u
+.include calibration_model.inc
+.end
