@@ -2,15 +2,21 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout test pytest signoff run crossings clean
+.PHONY: all logic layout model test pytest signoff run crossings clean
 
-all: logic layout
+all: logic layout model
 
 logic: build/logic/savwake_cal.vvp
 
 build/logic/savwake_cal.vvp: logic/savwake_cal.sv logic/savwake_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s savwake_cal_cosim $^
+
+model: build/model/savwake.osdi
+
+build/model/savwake.osdi: model/savwake.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 layout: build/layout/lna.gds build/layout/cbamp.gds
 
@@ -20,7 +26,7 @@ build/layout/lna.gds build/layout/cbamp.gds &: layout/draw.py
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic layout
+signoff: logic layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1; code=$$?; \
@@ -31,7 +37,7 @@ signoff: logic layout
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: logic layout pytest signoff
+test: logic layout model pytest signoff
 
 run: logic
 	signoff sim signoff/savwake.toml ook --corner tt

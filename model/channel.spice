@@ -1,0 +1,33 @@
+* savwake channel from the verilog-a stage models, with the transistor comparator and refmux
+* the stage parameters are the .param names that model/params.py writes
+.subckt savwake_model vdd vss inp inn ibias clk vslice vovl ref_sel g1_1 g1_0 g2_1 g2_0 env dout
+
+* bias pin, the input diode of the nb rail
+xibias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 nf=5 l=8 ad=1.45 as=1.45 pd=12.9 ps=12.9
+
+* carrier band
+nlna inp inn lnap lnan lna_stage
+ncbamp lnap lnan cbp cbn cbamp_stage
+nvga1 cbp cbn vga1p vga1n g1_1 g1_0 vdd vss vga_stage
+nvga2 vga1p vga1n vga2p vga2n g2_1 g2_0 vdd vss vga_stage
+
+* envelope
+nmixer vga2p vga2n mixp mixn mixer_stage
+nbaseband mixp mixn env vss baseband_stage
+
+* decision
+xrefmux vdd vss vslice vovl ref_sel ref refmux
+xcomparator vdd vss env ref clk dout comparator
+
+.model lna_stage lna gain={lna_gain} rout={lna_rout} pole={lna_pole} rin={lna_rin} cin={lna_cin}
++ n={slope_factor} vnoise={lna_vnoise} vflicker={lna_vflicker}
+.model cbamp_stage cbamp gain={cbamp_gain} rout={cbamp_rout} pole={cbamp_pole}
++ follower_gain={cbamp_follower_gain} follower_rout={cbamp_follower_rout} follower_pole={cbamp_follower_pole}
++ rin={cbamp_rin} cin={cbamp_cin} n={slope_factor} vnoise={cbamp_vnoise} vflicker={cbamp_vflicker}
+.model vga_stage vga gain={vga_gain} rout0={vga_rout0} rout1={vga_rout1} rout2={vga_rout2} rout3={vga_rout3}
++ pole={vga_pole} rin={vga_rin} cin={vga_cin} n={slope_factor} vnoise={vga_vnoise} vflicker={vga_vflicker}
+.model mixer_stage mixer a2={mixer_a2} vlin={mixer_vlin} rout={mixer_rout} pole={mixer_pole}
++ rin={mixer_rin} cin={mixer_cin}
+.model baseband_stage baseband rin={bb_rin} gain={bb_gain} pole={bb_pole} v0={bb_v0}
++ vmin={bb_vmin} vmax={bb_vmax} a0={bb_a0} ugf={bb_ugf} rop={bb_rop}
+.ends

@@ -1,0 +1,207 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Every carrier stage is a weak-inversion pair (the thesis, section 7.1): its
+// differential current gm*vlin*tanh(vd/vlin), vlin = 2 n UT, flows into rout and
+// cout on each side, and its input-referred noise is injected as output current.
+// Stage nodes are referred to ground, since only differences carry the signal.
+
+module lna(inp, inn, outp, outn);
+    inout inp, inn, outp, outn;
+    electrical inp, inn, outp, outn;
+
+    parameter real gain = 10 from (0:inf);
+    parameter real rout = 160e3 from (0:inf);
+    parameter real pole = 2e6 from (0:inf);
+    parameter real rin = 5e6 from (0:inf);
+    parameter real cin = 1e-12 from [0:inf);
+    parameter real n = 1.3 from (0:inf);
+    parameter real vnoise = 20e-9 from [0:inf);
+    parameter real vflicker = 0 from [0:inf);
+
+    real gm, cout, vlin;
+
+    analog begin
+        gm = gain/rout;
+        cout = 1/(2*`M_PI*pole*rout);
+        vlin = 2*n*$vt;
+
+        // input
+        I(inp) <+ V(inp)/rin + ddt(cin*V(inp));
+        I(inn) <+ V(inn)/rin + ddt(cin*V(inn));
+
+        // pair and loads
+        I(outn, outp) <+ 0.5*gm*vlin*tanh(V(inp, inn)/vlin);
+        I(outp) <+ V(outp)/rout + ddt(cout*V(outp));
+        I(outn) <+ V(outn)/rout + ddt(cout*V(outn));
+
+        // noise
+        I(outn, outp) <+ white_noise(pow(0.5*gm*vnoise, 2), "thermal");
+        I(outn, outp) <+ flicker_noise(pow(0.5*gm*vflicker, 2), 1, "flicker");
+    end
+endmodule
+
+module cbamp(inp, inn, outp, outn);
+    inout inp, inn, outp, outn;
+    electrical inp, inn, outp, outn;
+    electrical dp, dn;
+
+    parameter real gain = 6 from (0:inf);
+    parameter real rout = 700e3 from (0:inf);
+    parameter real pole = 135e3 from (0:inf);
+    parameter real follower_gain = 0.8 from (0:inf);
+    parameter real follower_rout = 200e3 from (0:inf);
+    parameter real follower_pole = 1e6 from (0:inf);
+    parameter real rin = 1e9 from (0:inf);
+    parameter real cin = 0.1e-12 from [0:inf);
+    parameter real n = 1.3 from (0:inf);
+    parameter real vnoise = 20e-9 from [0:inf);
+    parameter real vflicker = 0 from [0:inf);
+
+    real gm, cout, follower_gm, follower_cout, vlin;
+
+    analog begin
+        gm = gain/rout;
+        cout = 1/(2*`M_PI*pole*rout);
+        follower_gm = follower_gain/follower_rout;
+        follower_cout = 1/(2*`M_PI*follower_pole*follower_rout);
+        vlin = 2*n*$vt;
+
+        // input
+        I(inp) <+ V(inp)/rin + ddt(cin*V(inp));
+        I(inn) <+ V(inn)/rin + ddt(cin*V(inn));
+
+        // pair, loads and band-limiting capacitance
+        I(dn, dp) <+ 0.5*gm*vlin*tanh(V(inp, inn)/vlin);
+        I(dp) <+ V(dp)/rout + ddt(cout*V(dp));
+        I(dn) <+ V(dn)/rout + ddt(cout*V(dn));
+
+        // source followers
+        I(outn, outp) <+ 0.5*follower_gm*V(dp, dn);
+        I(outp) <+ V(outp)/follower_rout + ddt(follower_cout*V(outp));
+        I(outn) <+ V(outn)/follower_rout + ddt(follower_cout*V(outn));
+
+        // noise, referred to the pair
+        I(dn, dp) <+ white_noise(pow(0.5*gm*vnoise, 2), "thermal");
+        I(dn, dp) <+ flicker_noise(pow(0.5*gm*vflicker, 2), 1, "flicker");
+    end
+endmodule
+
+// The branches take current from the diode loads, so each setting has its own
+// output resistance while gm stays that of the tail. The two gain bits are
+// decoded by smooth steps at half the supply, to keep the model continuous.
+module vga(inp, inn, outp, outn, g1, g0, vdd, vss);
+    inout inp, inn, outp, outn, g1, g0, vdd, vss;
+    electrical inp, inn, outp, outn, g1, g0, vdd, vss;
+
+    parameter real gain = 4.5 from (0:inf);
+    parameter real rout0 = 1e6 from (0:inf);
+    parameter real rout1 = 1.6e6 from (0:inf);
+    parameter real rout2 = 2.5e6 from (0:inf);
+    parameter real rout3 = 4e6 from (0:inf);
+    parameter real pole = 100e3 from (0:inf);
+    parameter real rin = 1e9 from (0:inf);
+    parameter real cin = 1e-12 from [0:inf);
+    parameter real n = 1.3 from (0:inf);
+    parameter real vswitch = 0.05 from (0:inf);
+    parameter real vnoise = 50e-9 from [0:inf);
+    parameter real vflicker = 0 from [0:inf);
+
+    real gm, cout, vlin, b1, b0, gout;
+
+    analog begin
+        gm = gain/rout3;
+        cout = 1/(2*`M_PI*pole*rout3);
+        vlin = 2*n*$vt;
+
+        // gain bits
+        b1 = 0.5*(1 + tanh((V(g1, vss) - 0.5*V(vdd, vss))/vswitch));
+        b0 = 0.5*(1 + tanh((V(g0, vss) - 0.5*V(vdd, vss))/vswitch));
+        gout = (1 - b1)*(1 - b0)/rout0 + (1 - b1)*b0/rout1 + b1*(1 - b0)/rout2 + b1*b0/rout3;
+
+        // input
+        I(inp) <+ V(inp)/rin + ddt(cin*V(inp));
+        I(inn) <+ V(inn)/rin + ddt(cin*V(inn));
+
+        // pair and diode loads
+        I(outn, outp) <+ 0.5*gm*vlin*tanh(V(inp, inn)/vlin);
+        I(outp) <+ V(outp)*gout + ddt(cout*V(outp));
+        I(outn) <+ V(outn)*gout + ddt(cout*V(outn));
+
+        // noise
+        I(outn, outp) <+ white_noise(pow(0.5*gm*vnoise, 2), "thermal");
+        I(outn, outp) <+ flicker_noise(pow(0.5*gm*vflicker, 2), 1, "flicker");
+    end
+endmodule
+
+// Self-mixer: both ports carry the same input, so the differential current is
+// a2*vlin^2*tanh^2(vd/vlin), which is a2 times the mean square for small inputs
+// and compresses as the thesis's Gilbert-cell law does (section 7.3). Half of
+// it leaves outp and enters outn, as in a held-output measurement.
+module mixer(inp, inn, outp, outn);
+    inout inp, inn, outp, outn;
+    electrical inp, inn, outp, outn;
+
+    parameter real a2 = 50e-6 from (0:inf);
+    parameter real vlin = 0.07 from (0:inf);
+    parameter real rout = 2e6 from (0:inf);
+    parameter real pole = 10e3 from (0:inf);
+    parameter real rin = 1e9 from (0:inf);
+    parameter real cin = 1e-12 from [0:inf);
+
+    real cout, x;
+
+    analog begin
+        cout = 1/(4*`M_PI*pole*rout);
+        x = tanh(V(inp, inn)/vlin);
+
+        // input
+        I(inp) <+ V(inp)/rin + ddt(cin*V(inp));
+        I(inn) <+ V(inn)/rin + ddt(cin*V(inn));
+
+        // square law and loads
+        I(outp, outn) <+ 0.5*a2*vlin*vlin*x*x;
+        I(outp) <+ V(outp)/rout;
+        I(outn) <+ V(outn)/rout;
+        I(outp, outn) <+ ddt(cout*V(outp, outn));
+    end
+endmodule
+
+// Difference amplifier: out = v0 + gain*(V(inn) - V(inp)) below the main pole.
+// The op-amp is one pole with its own output limits, clipped ahead of the pole
+// so that it recovers from overload without wind-up.
+module baseband(inp, inn, out, vss);
+    inout inp, inn, out, vss;
+    electrical inp, inn, out, vss;
+    electrical a, b, y;
+
+    parameter real rin = 5e6 from (0:inf);
+    parameter real gain = 6 from (0:inf);
+    parameter real pole = 700 from (0:inf);
+    parameter real v0 = 0.55;
+    parameter real vmin = 0.1;
+    parameter real vmax = 1.6;
+    parameter real a0 = 3000 from (0:inf);
+    parameter real ugf = 50e3 from (0:inf);
+    parameter real rop = 100e3 from (0:inf);
+
+    real rf, cf, tau, vmid, vhalf;
+
+    analog begin
+        rf = gain*rin;
+        cf = 1/(2*`M_PI*pole*rf);
+        tau = a0/(2*`M_PI*ugf);
+        vmid = 0.5*(vmax + vmin);
+        vhalf = 0.5*(vmax - vmin);
+
+        // input resistors and feedback networks
+        I(inp, a) <+ V(inp, a)/rin;
+        I(out, a) <+ V(out, a)/rf + ddt(cf*V(out, a));
+        I(inn, b) <+ V(inn, b)/rin;
+        I(b, vss) <+ (V(b, vss) - v0)/rf + ddt(cf*V(b, vss));
+
+        // op-amp
+        I(y, vss) <+ V(y, vss) - (vmid + vhalf*tanh(a0*V(b, a)/vhalf)) + tau*ddt(V(y, vss));
+        I(out, vss) <+ (V(out, vss) - V(y, vss))/rop;
+    end
+endmodule
