@@ -112,8 +112,9 @@ def split_noise(low, carrier, name, frequency=CARRIER):
         raise ExtractionError(f"{name}: noise density is not positive")
     f_low = frequency / 10
     flicker_power = (low**2 - carrier**2) / (1 / f_low - 1 / frequency)
-    flicker_power = max(flicker_power, 0.0)
-    white_power = max(carrier**2 - flicker_power / frequency, 0.0)
+    # the carrier density is kept where the low point rises faster than 1/f
+    flicker_power = min(max(flicker_power, 0.0), carrier**2 * frequency)
+    white_power = carrier**2 - flicker_power / frequency
     return math.sqrt(white_power), math.sqrt(flicker_power)
 
 
@@ -208,7 +209,8 @@ def parameters(f):
 
     p["slope_factor"] = SLOPE_FACTOR
     for name, value in p.items():
-        if not math.isfinite(value) or value <= 0 and name != "bb_vmin":
+        floor = 0 if "noise" in name or "flicker" in name or name == "bb_vmin" else 1e-300
+        if not math.isfinite(value) or value < floor:
             raise ExtractionError(f"{name} = {value:g} is not usable")
     return p
 

@@ -72,18 +72,21 @@ module cbamp(inp, inn, outp, outn);
         I(inn) <+ V(inn)/rin + ddt(cin*V(inn));
 
         // pair, loads and band-limiting capacitance
-        I(dn, dp) <+ 0.5*gm*vlin*tanh(V(inp, inn)/vlin);
-        I(dp) <+ V(dp)/rout + ddt(cout*V(dp));
-        I(dn) <+ V(dn)/rout + ddt(cout*V(dn));
+        // each side is written to ground: a branch between two internal nodes
+        // loses its capacitances in ngspice's ac analysis
+        I(dp) <+ -0.5*gm*vlin*tanh(V(inp, inn)/vlin) + V(dp)/rout + ddt(cout*V(dp));
+        I(dn) <+ 0.5*gm*vlin*tanh(V(inp, inn)/vlin) + V(dn)/rout + ddt(cout*V(dn));
 
         // source followers
         I(outn, outp) <+ 0.5*follower_gm*V(dp, dn);
         I(outp) <+ V(outp)/follower_rout + ddt(follower_cout*V(outp));
         I(outn) <+ V(outn)/follower_rout + ddt(follower_cout*V(outn));
 
-        // noise, referred to the pair
-        I(dn, dp) <+ white_noise(pow(0.5*gm*vnoise, 2), "thermal");
-        I(dn, dp) <+ flicker_noise(pow(0.5*gm*vflicker, 2), 1, "flicker");
+        // noise, referred to the pair, half the power on each side
+        I(dp) <+ white_noise(0.5*pow(gm*vnoise, 2), "thermal_p");
+        I(dn) <+ white_noise(0.5*pow(gm*vnoise, 2), "thermal_n");
+        I(dp) <+ flicker_noise(0.5*pow(gm*vflicker, 2), 1, "flicker_p");
+        I(dn) <+ flicker_noise(0.5*pow(gm*vflicker, 2), 1, "flicker_n");
     end
 endmodule
 
