@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic reset_test flow layout test pytest signoff run crossings clean
+.PHONY: all logic reset_test flow layout model test pytest signoff run crossings clean
 
-all: logic layout
+all: logic layout model
 
 logic: build/logic/savwake_cal.vvp
 
@@ -24,6 +24,12 @@ reset_test:
 flow:
 	logic/flow.sh
 
+model: build/model/savwake.osdi
+
+build/model/savwake.osdi: model/savwake.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 layout: build/layout/lna.gds build/layout/cbamp.gds
 
 build/layout/lna.gds build/layout/cbamp.gds &: layout/draw.py
@@ -32,7 +38,7 @@ build/layout/lna.gds build/layout/cbamp.gds &: layout/draw.py
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic layout
+signoff: logic layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1; code=$$?; \
@@ -43,7 +49,7 @@ signoff: logic layout
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: logic layout pytest signoff
+test: logic layout model pytest signoff
 
 run: logic
 	signoff sim signoff/savwake.toml ook --corner tt
