@@ -62,7 +62,9 @@ def run_ngspice(text, folder, name):
         raise ExtractionError(f"{path}: ngspice exited with {result.returncode}")
     for line in log.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "measure failed" in lowered:
+        # ngspice drops a line it cannot read with no more than a warning
+        if (lowered.startswith("error") or "simulation(s) aborted" in lowered or "measure failed" in lowered
+                or "ignored!" in lowered):
             raise ExtractionError(f"{path}: {line.strip()}")
     return result.stdout
 
@@ -209,8 +211,8 @@ def parameters(f):
 
     p["slope_factor"] = SLOPE_FACTOR
     for name, value in p.items():
-        floor = 0 if "noise" in name or "flicker" in name or name == "bb_vmin" else 1e-300
-        if not math.isfinite(value) or value < floor:
+        may_be_zero = "noise" in name or "flicker" in name or name == "bb_vmin"
+        if not math.isfinite(value) or value < 0 or value == 0 and not may_be_zero:
             raise ExtractionError(f"{name} = {value:g} is not usable")
     return p
 
