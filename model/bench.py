@@ -15,7 +15,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 
 SOURCE = """* transducer and tank, driven by a floating source behind 10 MOhm
-* the bench's own source resistor is noiseless; the tank's loss resistance makes noise
+* only the source resistor is noiseless, since the tank's loss resistance is the transducer's own
 cfilm inp inn 1.14n
 ltank inp inn 10m
 ctank inp inn 0.41n

@@ -10,7 +10,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 CARRIER = 40.6e3
 
-# not extracted: the thesis's slope factor of the weak-inversion pairs (section 7.1)
+# slope factor of the weak-inversion pairs, not extracted, from the thesis, section 7.1
 SLOPE_FACTOR = 1.3
 
 SPICEINIT = """set num_threads=1

@@ -1,10 +1,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Every carrier stage is a weak-inversion pair (the thesis, section 7.1): its
-// differential current gm*vlin*tanh(vd/vlin), vlin = 2 n UT, flows into rout and
-// cout on each side, and its input-referred noise is injected as output current.
-// Stage nodes are referred to ground, since only differences carry the signal.
+// every carrier stage is a weak-inversion pair as in the thesis, section 7.1.
+// its differential current gm*vlin*tanh(vd/vlin), with vlin = 2 n UT, flows into
+// rout and cout on each side, and its input-referred noise enters as output current.
+// stage nodes are referred to ground because only differences carry the signal.
 
 module lna(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
@@ -72,8 +72,8 @@ module cbamp(inp, inn, outp, outn);
         I(inn) <+ V(inn)/rin + ddt(cin*V(inn));
 
         // pair, loads and band-limiting capacitance
-        // each side is written to ground: a branch between two internal nodes
-        // loses its capacitances in ngspice's ac analysis
+        // each side is written to ground, because a branch between two internal
+        // nodes loses its capacitances in ngspice's ac analysis
         I(dp) <+ -0.5*gm*vlin*tanh(V(inp, inn)/vlin) + V(dp)/rout + ddt(cout*V(dp));
         I(dn) <+ 0.5*gm*vlin*tanh(V(inp, inn)/vlin) + V(dn)/rout + ddt(cout*V(dn));
 
@@ -90,9 +90,9 @@ module cbamp(inp, inn, outp, outn);
     end
 endmodule
 
-// The branches take current from the diode loads, so each setting has its own
-// output resistance while gm stays that of the tail. The two gain bits are
-// decoded by smooth steps at half the supply, to keep the model continuous.
+// the branches take current from the diode loads, so each setting has its own
+// output resistance while gm stays that of the tail. the gain bits are decoded
+// by smooth steps at half the supply to keep the model continuous.
 module vga(inp, inn, outp, outn, g1, g0, vdd, vss);
     inout inp, inn, outp, outn, g1, g0, vdd, vss;
     electrical inp, inn, outp, outn, g1, g0, vdd, vss;
@@ -137,10 +137,10 @@ module vga(inp, inn, outp, outn, g1, g0, vdd, vss);
     end
 endmodule
 
-// Self-mixer: both ports carry the same input, so the differential current is
-// a2*vlin^2*tanh^2(vd/vlin), which is a2 times the mean square for small inputs
-// and compresses as the thesis's Gilbert-cell law does (section 7.3). Half of
-// it leaves outp and enters outn, as in a held-output measurement.
+// both ports carry the same input, so the differential current is
+// a2*vlin^2*tanh^2(vd/vlin). it is a2 times the mean square for small inputs and
+// compresses as the Gilbert-cell law of the thesis, section 7.3, does. half of it
+// leaves outp and enters outn, as in a held-output measurement.
 module mixer(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
     electrical inp, inn, outp, outn;
@@ -170,8 +170,8 @@ module mixer(inp, inn, outp, outn);
     end
 endmodule
 
-// Difference amplifier: out = v0 + gain*(V(inn) - V(inp)) below the main pole.
-// The op-amp is one pole with its own output limits, clipped ahead of the pole
+// difference amplifier, out = v0 + gain*(V(inn) - V(inp)) below the main pole.
+// the op-amp is one pole with its own output limits, clipped ahead of the pole
 // so that it recovers from overload without wind-up.
 module baseband(inp, inn, out, vss);
     inout inp, inn, out, vss;
