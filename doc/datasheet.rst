@@ -216,57 +216,57 @@ The gain code runs from 0 to 6 in steps near 4 dB. The lower three steps raise v
      - 0
      - 0
      - 36.3
-     - 38.3
+     - 38.4
      - 32.1
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
    * - 1
      - 1
      - 0
-     - 41.0
-     - 43.1
-     - 36.8
-     - signoff run of commit 568cbf9, 2026-12-22
+     - 41.1
+     - 43.2
+     - 36.9
+     - signoff run of commit 8c12891, 2026-12-22
    * - 2
      - 2
      - 0
      - 45.0
-     - 47.0
-     - 40.8
-     - signoff run of commit 568cbf9, 2026-12-22
+     - 47.1
+     - 40.9
+     - signoff run of commit 8c12891, 2026-12-22
    * - 3
      - 3
      - 0
-     - 49.5
-     - 51.3
+     - 49.6
+     - 51.4
      - 45.7
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
    * - 4
      - 3
      - 1
-     - 54.2
-     - 56.2
+     - 54.3
+     - 56.3
      - 50.4
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
    * - 5
      - 3
      - 2
-     - 58.1
-     - 60.2
-     - 54.4
-     - signoff run of commit 568cbf9, 2026-12-22
+     - 58.2
+     - 60.3
+     - 54.5
+     - signoff run of commit 8c12891, 2026-12-22
    * - 6
      - 3
      - 3
-     - 62.5
-     - 64.4
+     - 62.6
+     - 64.5
      - 59.1
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
 
 .. end of gain codes
 
 .. figure:: gain_steps.png
 
-   Carrier-band gain against code at the three corners, extracted lna and cbamp, other blocks schematic. Signoff run of commit 568cbf9, 2026-12-22.
+   Carrier-band gain against code at the three corners, extracted lna and cbamp, other blocks schematic. Signoff run of commit 8c12891, 2026-12-22.
 
 Calibration
 ~~~~~~~~~~~
@@ -297,14 +297,14 @@ The code never goes below 0. Two overloads in a row at code 0 also end the calib
 
 .. figure:: calibration.png
 
-   Calibration record at tt for 30 uV and 300 uV rms tones: env, the two reference levels and the gain code, whole circuit with the lna and cbamp extracted and the controller in d_cosim. At 30 uV code 6 already holds env between the levels. At 300 uV the code steps down to 1. Signoff run of commit 568cbf9, 2026-12-22.
+   Calibration record at tt for 30 uV and 300 uV rms tones: env, the two reference levels and the gain code, whole circuit with the lna and cbamp extracted and the controller in d_cosim. At 30 uV code 6 already holds env between the levels. At 300 uV the code steps down to 1. Signoff run of commit 8c12891, 2026-12-22.
 
 Electrical characteristics
 --------------------------
 
 The tables give the specification's rows and the project's own design rows, each with its limit and its figure at the three corners. Where a row is judged over mismatch samples, the column gives the range of the samples. The comparator offset rows give the mean less and plus three sigma.
 
-The Netlist column says what the testbench simulated. Every block is simulated at transistor level from its schematic netlist, with estimated wire loads, except the lna and cbamp, which are drawn. Wherever a testbench contains them, they are simulated from a C-only extraction of their layout ("extracted lna and cbamp"). Rows marked model or logic belong to the Verilog-A model and the logic flow, which are not built yet. Noise comes from ngspice's .noise analysis, because ngspice devices are silent in transient, so every noise figure of a clocked path is an estimate.
+The Netlist column says what the testbench simulated. Every block is simulated at transistor level from its schematic netlist, with estimated wire loads, except the lna and cbamp, which are drawn. Wherever a testbench contains them, they are simulated from a C-only extraction of their layout ("extracted lna and cbamp"). Rows marked model come from the Verilog-A model against the transistors, and rows marked logic from the controller's Icarus benches and its OpenROAD flow. Noise comes from ngspice's .noise analysis, because ngspice devices are silent in transient, so every noise figure of a clocked path is an estimate.
 
 .. written by doc/table.py (characteristics), edit that script rather than this table
 
@@ -324,11 +324,11 @@ The Netlist column says what the testbench simulated. Every block is simulated a
    * - carrier_gain
      - carrier-band gain, LNA input to mixer input, 40.6 kHz, code 6; LNA and carrier-band stage extracted once drawn (transistors)
      - at least 50 dB
-     - 62.57
-     - 64.46
-     - 59.09
+     - 62.64
+     - 64.56
+     - 59.14
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - gain_range
      - carrier-band gain at code 6 over code 0, 40.6 kHz (schematic)
@@ -337,7 +337,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 26.14
      - 27
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - gain_monotonic
      - smallest gain step between adjacent codes 0 to 6; every step raises the gain (schematic)
@@ -346,25 +346,25 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 3.962
      - 4.024
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - input_noise
      - chain input-referred noise at the IC input, 40.6 kHz, tank resistance noiseless; .noise, core extracted once drawn
      - at most 32 nV/rtHz
-     - 25.33
-     - 23.39
+     - 25.32
+     - 23.38
      - 29.04
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - main_tt_swing
      - lowest mark envelope minus highest space envelope, whole circuit (transistors)
      - at least 80 mV
-     - 619.1
+     - 628.5
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - main_tt_errors
      - bits of the 8-bit pattern decided wrongly by the comparator, whole circuit (transistors)
@@ -373,16 +373,16 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - main_swing
      - lowest mark envelope minus highest space envelope, whole circuit (transistors)
      - at least 80 mV
-     - 619.1
-     - 1103
-     - 203.6
+     - 628.5
+     - 1124
+     - 205.8
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - main_errors
      - bits of the 8-bit pattern decided wrongly by the comparator, whole circuit (transistors)
@@ -391,7 +391,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0
      - 0
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - comparator_offset (30 samples)
      - input offset before trim, mean plus and minus three sigma over fixed-seed mismatch samples (transistors)
@@ -400,7 +400,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - opamp_phase_margin
      - loop-gain phase margin of the baseband op-amp in its feedback network, loaded by the comparator (transistors)
@@ -409,7 +409,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 72.72
      - 63.09
      - schematic
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - reference_buffer_phase_margin
      - loop-gain phase margin of the vref_bb reference buffer in its baseband load, from a loop-gain probe, not from a step (transistors)
@@ -418,7 +418,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 73.14
      - 73.41
      - schematic
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - startup
      - from the end of a 100 us supply ramp, all nodes starting at 0 V, until env and every capacitively coupled gate of the vgas and mixer stay within 10 mV of their idle operating point (transistors)
@@ -427,7 +427,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 1.149
      - 0.581
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - calibration_30uv_settle
      - 30 uV rms preamble tone: from calibration start to the last code change, the code then held to the end of the run
@@ -436,16 +436,16 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - calibration_30uv_window
      - 30 uV rms tone: envelope after settling, the lesser of its distance above the slice level and below the overload level
      - at least 0 mV
-     - 284.2
+     - 274.7
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - calibration_300uv_settle
      - 300 uV rms preamble tone: from calibration start to the last code change, the code then held to the end of the run
@@ -454,16 +454,16 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - calibration_300uv_window
      - 300 uV rms tone: envelope after settling, the lesser of its distance above the slice level and below the overload level
      - at least 0 mV
-     - 384.3
+     - 390.9
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - supply_current
      - mean current from the 1.8 V supply with no signal, comparator clocked, bench bias current included; from a transient
@@ -472,71 +472,71 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - model_agreement
      - magnitude of the difference between the Verilog-A model and the transistors on carrier-band gain at 40.6 kHz, code 6
      - at most 1 dB
-     -
-     -
-     -
-     - model
-     - signoff run of commit 568cbf9, 2026-12-22
-     - pending: the Verilog-A model is not written yet
+     - 0.0589
+     - 0.0378
+     - 0.0189
+     - extracted lna and cbamp
+     - signoff run of commit 8c12891, 2026-12-22
+     - met
    * - sensitivity
      - estimated input for 10 dB output SNR, from .noise and the model (an estimate: ngspice has no periodic noise)
      - at most 19 uV rms
-     -
-     -
-     -
-     - model
-     - signoff run of commit 568cbf9, 2026-12-22
-     - not measured: there is no model bench yet (stretch row, gates nothing)
+     - 7.567
+     - 6.524
+     - 9.291
+     - extracted lna and cbamp
+     - signoff run of commit 8c12891, 2026-12-22
+     - met (stretch row, gates nothing)
    * - logic_bench
      - failed checks of the self-checking calibration bench around the receiver model
      - at most 0
+     - 1
      -
      -
-     -
-     - logic
-     - signoff run of commit 568cbf9, 2026-12-22
-     - pending: the self-checking logic bench is not written yet
+     - extracted lna and cbamp
+     - signoff run of commit 8c12891, 2026-12-22
+     - not met
    * - logic_reset
      - outputs still unknown after reset in the Icarus reset test
      - at most 0
+     - 0
      -
      -
-     -
-     - logic
-     - signoff run of commit 568cbf9, 2026-12-22
-     - pending: the Icarus reset test is not written yet
+     - extracted lna and cbamp
+     - signoff run of commit 8c12891, 2026-12-22
+     - met
    * - logic_setup_slack
      - worst setup slack of the routed calibration logic at the slow and fast corners, 5% derate
      - at least 0 ns
+     - 4.5e+05
      -
      -
-     -
-     - logic
-     - signoff run of commit 568cbf9, 2026-12-22
-     - pending: the logic flow script is not written yet
+     - schematic
+     - signoff run of commit 8c12891, 2026-12-22
+     - met
    * - logic_hold_slack
      - worst hold slack of the routed calibration logic at the slow and fast corners, 5% derate
      - at least 0 ns
+     - 0.2328
      -
      -
-     -
-     - logic
-     - signoff run of commit 568cbf9, 2026-12-22
-     - pending: the logic flow script is not written yet
+     - schematic
+     - signoff run of commit 8c12891, 2026-12-22
+     - met
    * - logic_route
      - routing and antenna violations of the routed calibration logic
      - at most 0
+     - 0
      -
      -
-     -
-     - logic
-     - signoff run of commit 568cbf9, 2026-12-22
-     - pending: the logic flow script is not written yet
+     - schematic
+     - signoff run of commit 8c12891, 2026-12-22
+     - met
 
 .. list-table:: Design rows of the project
    :header-rows: 1
@@ -554,20 +554,20 @@ The Netlist column says what the testbench simulated. Every block is simulated a
    * - mixer_noise_ratio
      - amplifier noise at the mixer input, 1 kHz to 10 MHz, over the 30 uV signal there, code 6
      - at most 0.4
-     - 0.2734
-     - 0.2442
-     - 0.3234
+     - 0.2762
+     - 0.2467
+     - 0.3264
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - overload_headroom
      - upper limit of env less the overload level, comparator offset and noise pedestal (estimated with a tone of the noise's mean square)
      - at least 0 mV
-     - 276.2
-     - 182.6
-     - 370.1
+     - 274.5
+     - 179.3
+     - 369.4
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - lna_tail_margin
      - lna tail drain-source voltage over its saturation voltage, with the floating source across the tank
@@ -576,7 +576,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 244.3
      - 215.8
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - lna_input_bias
      - lna gate common mode less vcm_in, with the floating source across the tank
@@ -585,25 +585,25 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0
      - 0
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - envelope_ripple
      - 81.2 kHz ripple on env in a mark, peak to peak, comparator kickback left out
      - at most 5 mV
-     - 1.112
-     - 1.193
-     - 0.58
+     - 1.126
+     - 1.171
+     - 0.587
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - main_swing_mismatch (3 samples)
      - the main function's envelope swing with fixed-seed mismatch, levels trimmed to each sample's own V0
      - at least 80 mV
-     - 506.7 to 663.7
+     - 499.2 to 669.8
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - main_errors_mismatch (3 samples)
      - bits decided wrongly with fixed-seed mismatch, levels trimmed to each sample's own V0
@@ -612,16 +612,16 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - mismatch_carrier_gain (30 samples)
      - carrier-band gain at code 6 with fixed-seed mismatch; 54.8 dB is the gain at which the ff_hot ook swing falls to 80 mV by the square law
      - at least 54.8 dB
-     - 61.51 to 63.42
+     - 61.54 to 63.49
      -
-     - 57.99 to 59.96
+     - 58.09 to 60.01
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - mismatch_v0 (30 samples)
      - no-signal envelope V0 with fixed-seed mismatch
@@ -630,7 +630,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.4737 to 0.5749
      - 0.5486 to 0.6277
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - comparator_offset_corners (10 samples)
      - comparator offset at the slice level, 3 sigma about the mean over fixed-seed samples
@@ -639,7 +639,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - \-8.282 to 7.982
      - \-10.32 to 14.02
      - schematic
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - comparator_offset_overload (10 samples)
      - comparator offset at the overload level, 3 sigma about the mean over fixed-seed samples
@@ -648,7 +648,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - bias_unit
      - unit current of the nb rail, which every tail multiplies
@@ -657,7 +657,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 95.97
      - 106.6
      - schematic
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - lna_gain
      - lna gain at 40.6 kHz, loaded by the cbamp
@@ -666,25 +666,25 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 22.35
      - 19.74
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - cbamp_gain
      - cbamp gain at 40.6 kHz after the followers, loaded by vga1
      - at least 13 dB
-     - 15.06
-     - 15.73
-     - 13.76
+     - 15.13
+     - 15.83
+     - 13.8
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - cbamp_pole
      - band-limiting pole of the cbamp loads
      - 100 to 200 kHz
-     - 125.1
-     - 101
-     - 158
+     - 137
+     - 110.7
+     - 173.2
      - extracted lna and cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - vga_range
      - gain of one vga at setting 3 over setting 0, 40.6 kHz
@@ -693,7 +693,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 13.08
      - 13.7
      - extracted cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - vga_highpass
      - high-pass corner of the vga input coupling
@@ -702,7 +702,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 3.041
      - 1.641
      - extracted cbamp
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - mixer_a2
      - mixer conversion gain, differential output current over the mean square of the input; 40 uA/V2 at typical less the quarter that 70 C takes
@@ -711,7 +711,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 60.74
      - 37.28
      - schematic
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - opamp_gain
      - open-loop gain of the baseband op-amp
@@ -720,7 +720,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 84.99
      - 82.08
      - schematic
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - bbfb_pole
      - main envelope pole of the baseband network
@@ -729,7 +729,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 573.9
      - 869
      - schematic
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - comparator_decision
      - time from the clock edge to a decision on 5 mV at the slice level
@@ -738,7 +738,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.058
      - 0.043
      - schematic
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
    * - refmux_settle
      - time for the reference to come within 1 mV of the overload level after ref_sel rises
@@ -747,7 +747,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.2102
      - 0.0963
      - schematic
-     - signoff run of commit 568cbf9, 2026-12-22
+     - signoff run of commit 8c12891, 2026-12-22
      - met
 
 .. end of characteristics
@@ -756,11 +756,11 @@ The 30 uV calibration settles in 0 ms because code 6 already holds its envelope 
 
 .. figure:: ook_envelope.png
 
-   Envelope of the 8-bit pattern 01011100 at 30 uV rms and code 6 at the three corners, with the comparator's decisions at tt, whole circuit with the lna and cbamp extracted. Signoff run of commit 568cbf9, 2026-12-22.
+   Envelope of the 8-bit pattern 01011100 at 30 uV rms and code 6 at the three corners, with the comparator's decisions at tt, whole circuit with the lna and cbamp extracted. Signoff run of commit 8c12891, 2026-12-22.
 
 .. figure:: input_noise.png
 
-   Input-referred noise density against frequency at code 6, from the IC input to the mixer input, with the tank resistance noiseless, lna and cbamp extracted. The output noise of the noise testbench is referred to its source by ngspice and brought to the IC input by the transfer of the tank and the lna input, computed from their element values. At 40.6 kHz the curves agree with the testbench's input_noise figure within 1%. From ``signoff sim`` runs of the noise testbench at commit e1e27f9, 2026-12-22, whose figures equal those of the signoff run of commit 568cbf9.
+   Input-referred noise density against frequency at code 6, from the IC input to the mixer input, with the tank resistance noiseless, lna and cbamp extracted. The output noise of the noise testbench is referred to its source by ngspice and brought to the IC input by the transfer of the tank and the lna input, computed from their element values. At 40.6 kHz the curves agree with the testbench's input_noise figure within 1%. From ``signoff sim`` runs of the noise testbench at commit 8c12891, 2026-12-22.
 
 Layout
 ------
@@ -785,25 +785,25 @@ The lna and cbamp are drawn by ``layout/draw.py`` with gdstk. The lna input pair
      - 839
      - no violation
      - 17 devices and 8 ports match
-     - 21.32 / 22.35 / 19.74
-     - signoff run of commit 568cbf9, 2026-12-22
+     - 21.32 / 22.36 / 19.74
+     - signoff run of commit 8c12891, 2026-12-22
    * - cbamp
-     - 11775
-     - 266
+     - 11641
+     - 262
      - no violation
      - 16 devices and 7 ports match
-     - 15.06 / 15.71 / 13.78
-     - signoff run of commit 568cbf9, 2026-12-22
+     - 15.13 / 15.81 / 13.82
+     - signoff run of commit 8c12891, 2026-12-22
 
 .. end of layout
 
 .. figure:: lna_layout.png
 
-   lna layout, drawn by doc/layout_png.py from the GDS that layout/draw.py writes at commit 568cbf9.
+   lna layout, drawn by doc/layout_png.py from the GDS that layout/draw.py writes at commit 8c12891.
 
 .. figure:: cbamp_layout.png
 
-   cbamp layout, drawn by doc/layout_png.py from the GDS that layout/draw.py writes at commit 568cbf9.
+   cbamp layout, drawn by doc/layout_png.py from the GDS that layout/draw.py writes at commit 8c12891.
 
 What the port changed
 ---------------------
@@ -830,7 +830,7 @@ Every capacitor is the kit's MIM capacitor (cap_mim_m3_1). Three MIM couplings, 
 Pending rows
 ------------
 
-The Verilog-A model, the logic's self-checking bench and reset test, and the OpenROAD flow of the controller are not built yet. Their rows stand in the tables above as pending, with the reason, and no figure is given for them. The sensitivity row is a stretch row that needs the model, and gates nothing. No release is cut while a row is pending.
+The logic bench around the Verilog-A model misses one of its ten cases (a 10 uV tone never asserts cal_done), and the model's vga and mixer compress at a lower level than the transistors, so no tone overloads the model and the calibration steps are not exercised there. The row stands as pending, and the calibration steps are shown on the transistors by the cal_30uv and cal_300uv rows.
 
 Licence
 -------

@@ -134,3 +134,24 @@ Logic flow
 
 Per-corner slack script stopped at its first line
    Sourcing the flow's ``read_liberty.tcl`` in a session of its own stopped with ``invalid command name "env_var_exists_and_non_empty"``. That helper is defined in the flow's ``util.tcl``, which the flow's own steps load first. The script now sources ``util.tcl`` before ``read_liberty.tcl``.
+
+Model
+-----
+
+Model stage lost its pole
+   The cbamp model gave its full low-frequency gain at every frequency, and the model read 0.65 dB high at ss_cold (model bench). When OpenVAF puts a branch between two internal nodes, ngspice's ac analysis drops the capacitances on those nodes. The pair current and loads are now written from each internal node to ground, with half the noise power on each side.
+
+Model envelope slewed too slowly
+   Once the op-amp's gain-bandwidth was extracted correctly, the model envelope rose only halfway in a mark. The output limit was applied ahead of the op-amp's pole, which capped the slew at the limit over the pole's time constant. The op-amp is now driven by a tanh input pair, so it slews at 2 pi times the unity-gain frequency times its linear range, and soft clamps hold its output limits without wind-up.
+
+Op-amp gain-bandwidth read ten times high
+   The unity-gain crossing in the extraction deck read 3.6 MHz, against 399 kHz in the opamp block bench. Feedthrough on the bias rails shared by the fixtures holds the loop near unity above 300 kHz. The gain-bandwidth is now taken as the loop gain at 1 kHz times 1 kHz.
+
+Calibration around the model
+----------------------------
+
+Time step too small at the tone's start
+   Every tone case of the logic bench stopped at 1.01 ms with "Timestep too small" at the model's cbamp node, where the tone stepped from 0 to its full level in 1 us. The tone now rises and falls in 50 us.
+
+Model compresses before the transistors
+   Around the model, every tone from 30 uV to 3 mV held code 6 with the envelope between the levels, and 10 uV never asserted cal_done (logic bench, tt). The transistor channel overloads at 300 uV and settles at code 1 (cal_300uv bench). The model's vga output current saturates at half its transconductance times 2nUT, which limits the carrier at the mixer and the mixer's current well below the transistors' at large inputs, so the envelope around the model stops near 0.6 V above V0. The bench's cases stay in as they are, the row stays pending, and the planted gain-order fault waits for the model's large-signal range.

@@ -7,10 +7,7 @@ RUN is the run folder (default build/signoff/savwake). ook_envelope.png,
 gain_steps.png and calibration.png read RUN, and input_noise.png reads
 spec/noise/CORNER/noise_density.txt from RUN or, where RUN has none, from each
 --noise FOLDER in turn. Every file read is printed. The committed PNGs were made
-from the signoff run of commit 568cbf9 (2026-12-22), except input_noise.png,
-which was made from `signoff sim` runs of the noise bench at tt, ss_cold and
-ff_hot at commit e1e27f9 (2026-12-22), because the noise deck of that signoff
-run did not yet write noise_density.txt.
+from the signoff run of commit 8c12891 (2026-12-22).
 """
 import argparse
 import re

@@ -29,7 +29,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit c835628 (2026-12-22). In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. Rows marked pending are listed in `signoff/pending` with their reasons.
+The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 8c12891 (2026-12-22). In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. Rows marked pending are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -50,12 +50,15 @@ The figures below come from `signoff run` on every configuration in `signoff/`, 
 | calibration_300uv_settle | at most 16 ms | 5.8 | | | extracted core | met |
 | calibration_300uv_window | at least 0 mV | 390.9 | | | extracted core | met |
 | supply_current | at most 11 uA | 10.1 | | | schematic | met |
-| model_agreement | at most 1 dB | | | | | pending, no model |
-| sensitivity (stretch) | at most 19 uV rms | | | | | not built |
-| logic_bench, logic_reset | 0 | | | | | pending, no logic bench |
-| logic_setup_slack, logic_hold_slack, logic_route | at least 0 ns, 0 | | | | | pending, no flow |
+| model_agreement | at most 1 dB | 0.059 | 0.038 | 0.019 | model against the extracted core | met |
+| sensitivity (stretch) | at most 19 uV rms | 7.57 | 6.52 | 9.29 | model and .noise, an estimate | met |
+| logic_bench | 0 failed cases | 1 | | | model, transistor comparator, controller in d_cosim | pending |
+| logic_reset | 0 unknown outputs | 0 | | | Icarus | met |
+| logic_setup_slack | at least 0 ns | 449996.6 | | | OpenROAD flow, slow and fast corners, 5% derate | met |
+| logic_hold_slack | at least 0 ns | 0.233 | | | OpenROAD flow, slow and fast corners, 5% derate | met |
+| logic_route | 0 violations | 0 | | | OpenROAD flow | met |
 
-The 30 uV tone settles in 0 ms because code 6 already holds its envelope between the two levels. The supply bench, the loop benches and the comparator benches contain no lna or cbamp, so their figures are schematic only.
+The 30 uV tone settles in 0 ms because code 6 already holds its envelope between the two levels. The logic bench misses its 10 uV case, and the model compresses before the transistors, so no case around the model steps the code (see `doc/failures.rst`, "Model compresses before the transistors"). The logic slack figures are the worse of the slow and fast corners, with outputs launched on the falling edge of the 1 kHz clock. The supply bench, the loop benches and the comparator benches contain no lna or cbamp, so their figures are schematic only.
 
 The project's own rows, from the same run:
 
@@ -93,7 +96,7 @@ The ss_cold ripple is read from an envelope near the op-amp's upper limit, where
 | lna | 32132 um2 | 838.7 fF | lna_gain 21.3 / 22.3 / 19.7 dB (at least 18) | SIGNOFF PASS, with the planted layout fault caught by LVS |
 | cbamp | 11641 um2 | 261.9 fF | cbamp_gain 15.1 / 15.8 / 13.8 dB (at least 13) | SIGNOFF PASS |
 
-Both pass Magic's full rules and the kit's KLayout deck with no error, and netgen matches. The same rows with every block on its schematic (`signoff sim signoff/savwake.toml carrier noise gain_steps --schematic`, commit c835628) give, at tt, ss_cold and ff_hot:
+Both pass Magic's full rules and the kit's KLayout deck with no error, and netgen matches. The same rows with every block on its schematic (`signoff sim signoff/savwake.toml carrier noise gain_steps --schematic`, commit c835628, with the cbamp's earlier 20 um capacitor) give, at tt, ss_cold and ff_hot:
 
 | Row | Schematic | Extracted core |
 |---|---|---|
@@ -106,7 +109,7 @@ The extracted core gains about 1 dB at ff_hot and loses 0.9 nV/rtHz of noise the
 
 ### Run time
 
-CI took 640 s in all on eight cores, while three other jobs shared the machine. In that run the ook deck took about 180 s at each corner, cal_30uv 264 s and cal_300uv 330 s, as wall times of one ngspice thread read from the run folders' file times. With the machine to itself the previous run took 571 s.
+CI took 672 s in all on eight cores (commit 8c12891). In the previous full run, with the machine shared with three other jobs, the ook deck took about 180 s at each corner, cal_30uv 264 s and cal_300uv 330 s, as wall times of one ngspice thread read from the run folders' file times.
 
 ## Use
 
@@ -116,6 +119,9 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 |---|---|
 | `make test` | builds the logic, runs the pytest tests of the measurements, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make run` | runs the ook bench at tt and writes `build/ook_tt.png`, the envelope with the comparator's decisions |
+| `make` | builds the controller's Icarus image, the lna and cbamp GDS (`layout/draw.py`) and the Verilog-A model (`build/model/savwake.osdi`, with OpenVAF) |
+| `make flow` | runs the kit's stock OpenROAD flow on the controller (`logic/flow.sh`); its `make lvs` is left out because it fails as installed |
+| `make crossings` | runs the crossings of the ranges, outside CI |
 
 One bench at one corner runs with `signoff sim signoff/savwake.toml BENCH --corner tt`.
 
