@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -21,13 +22,21 @@ def tone(time, signal):
 
 
 @pytest.fixture(scope="module")
-def wave():
-    return read(CASES / "lna_tone.txt", NODES, until=80e-6)
+def made(tmp_path_factory):
+    """Folder with the two files, written by this machine's ngspice."""
+    folder = tmp_path_factory.mktemp("ngspice_cases")
+    subprocess.run(["sh", str(CASES / "make_ngspice_cases.sh"), str(folder)], check=True)
+    return folder
 
 
 @pytest.fixture(scope="module")
-def spectra():
-    return read_raw(CASES / "lna_noise.raw")
+def wave(made):
+    return read(made / "lna_tone.txt", NODES, until=80e-6)
+
+
+@pytest.fixture(scope="module")
+def spectra(made):
+    return read_raw(made / "lna_noise.raw")
 
 
 # wrdata file of the lna transient
@@ -56,14 +65,14 @@ def test_wave_gain_and_sign(wave):
     assert abs(math.remainder(phase_out - phase_in, 2 * math.pi)) < 0.3
 
 
-def test_wave_cut_short_fails():
+def test_wave_cut_short_fails(made):
     with pytest.raises(WaveformError, match="truncated"):
-        read(CASES / "lna_tone.txt", NODES, until=100e-6)
+        read(made / "lna_tone.txt", NODES, until=100e-6)
 
 
-def test_wave_unknown_node_fails():
+def test_wave_unknown_node_fails(made):
     with pytest.raises(WaveformError, match="no column named env"):
-        read(CASES / "lna_tone.txt", ["env"])
+        read(made / "lna_tone.txt", ["env"])
 
 
 # ascii raw file of the lna spot noise

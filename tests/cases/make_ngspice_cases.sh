@@ -1,9 +1,10 @@
 #!/bin/sh
-# Generated lna_tone.txt and lna_noise.raw in this folder with ngspice 45 and the
-# sky130A tt models. Run again only when ngspice or its output settings change on
-# purpose, and check the tests that read the two files.
+# writes lna_tone.txt and lna_noise.raw into the folder given, with the installed
+# ngspice and the sky130A tt models; the tests run it into a temporary folder, so
+# the readers always meet the output of the ngspice that the project runs
 set -e
 here=$(cd "$(dirname "$0")" && pwd)
+out=$(mkdir -p "$1" && cd "$1" && pwd)
 root=$(cd "$here/../.." && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
@@ -51,4 +52,4 @@ DECK
 
 cd "$work"
 ngspice -b cases.spice > ngspice.log 2>&1 || { cat ngspice.log; exit 1; }
-cp lna_tone.txt lna_noise.raw "$here/"
+cp lna_tone.txt lna_noise.raw "$out/"
