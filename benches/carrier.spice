@@ -28,7 +28,7 @@ xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout savwake
 cdout dout 0 5f
 
 * replica of the lna tail, set to its gate and drain voltages after the operating point
-* The extracted lna has no device named xmt, so the tail's saturation voltage is read here.
+* the extracted lna has no device named xmt, so the tail's saturation voltage is read here.
 vrepg repg 0 0
 vrepd repd 0 0
 xrep repd repg 0 0 sky130_fd_pr__nfet_01v8 w=55 nf=55 l=8 ad=8.7 as=8.7 pd=77.4 ps=77.4

@@ -123,6 +123,9 @@ d_cosim reads vectors from the left
 Tone 2.5% below its level
    With a 1 us time step the trapezoidal rule shifts the tank's resonance by about 0.5%, which put the 300 uV tone at 292 uV. The ook and calibration benches now step at 0.5 us (297 uV) and print the tank level.
 
+lna bench lost the bias block's sense port
+   After the bias block gained its vref_sense port, a later merge brought back an lna bench with the old instance line, and CI stopped with "Too few parameters for subcircuit type bias" in signoff/lna.toml. The instance now has both ports, and every bias instance in the benches was checked with a search for its port list.
+
 First decision lost after the operating point
    One ss_cold sample of the comparator offset bench gave no figure, because its output fell at the first clock edge, 25 mV before the reference reached env. The latch's first decision after the operating point does not follow the input in every sample. The reference now holds at the low end for three decisions, and a run whose third decision does not read high stops with an error instead of giving an offset.
 

@@ -71,7 +71,7 @@ The project's own rows, from the same run:
 | envelope_ripple | at most 5 mV | 1.13 | 1.17 | 0.59 | met |
 | main_swing_mismatch (3 samples, tt) | at least 80 mV | 499 to 670 | | | met |
 | main_errors_mismatch (3 samples, tt) | 0 bits | 0 | | | met |
-| mismatch_carrier_gain (30 samples) | at least 54.8 dB | 61.5 to 63.5 | | 58.1 to 60.0 | met |
+| mismatch_carrier_gain (30 samples) | at least 55.0 dB | 61.5 to 63.5 | | 58.1 to 60.0 | met |
 | mismatch_v0 (30 samples) | 0.45 to 0.70 V | 0.510 to 0.601 | 0.474 to 0.575 | 0.549 to 0.628 | met |
 | comparator_offset_corners (3 sigma, 10 samples) | within 20 mV | | -8.3 to 8.0 | -10.3 to 14.0 | met |
 | comparator_offset_overload (3 sigma, 10 samples) | within 20 mV | -16.7 to 0.4 | | | met |
