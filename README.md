@@ -29,7 +29,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 8c12891 (2026-12-22). In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. Rows marked pending are listed in `signoff/pending` with their reasons.
+The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 8c12891 (2026-12-22). In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. Rows marked pending are listed in `signoff/pending` with their reasons. The CI run of commit 2ddd873, after the last review, gave the same figures to the printed digits, in 768 s.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
