@@ -1,5 +1,7 @@
 abridge [clk rst dout] [dclk drst ddout] tologic
-.model tologic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+* one threshold: between two levels the bridge reads unknown, and Icarus
+* takes 1 to x and x to 0 as two falling edges, which stepped the code twice
+.model tologic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 acal [dclk drst ddout] [dg11 dg10 dg21 dg20 dsel ddone dover] controller
 adac [dg11 dg10 dg21 dg20 dsel ddone dover] [ag11 ag10 ag21 ag20 asel cal_done overload] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n

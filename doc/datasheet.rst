@@ -762,6 +762,49 @@ The 30 uV calibration settles in 0 ms because code 6 already holds its envelope 
 
    Input-referred noise density against frequency at code 6, from the IC input to the mixer input, with the tank resistance noiseless, lna and cbamp extracted. The output noise of the noise testbench is referred to its source by ngspice and brought to the IC input by the transfer of the tank and the lna input, computed from their element values. At 40.6 kHz the curves agree with the testbench's input_noise figure within 1%. From ``signoff sim`` runs of the noise testbench at commit 8c12891, 2026-12-22.
 
+Behavioural model
+-----------------
+
+``model/savwake.va`` holds one Verilog-A module a stage, compiled by OpenVAF to ``build/model/savwake.osdi`` (``make model``). ``model/channel.spice`` joins them into ``savwake_model``, a subcircuit with the top's ports, in which the comparator and refmux stay at transistor level. Its parameters are the ``.param`` names that ``python3 -m model.params --out DIR`` writes to ``DIR/params.spice`` after simulating the blocks at the corner named by ``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST``; the model and logic benches do this at every run.
+
+.. list-table:: Model stages
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Module
+     - Small signal
+     - Large signal
+     - Taken from
+   * - lna, cbamp
+     - gain, output resistance and pole; input resistance and capacitance; cbamp followers as a second stage
+     - pair current 0.5 gm vlin tanh(vd / vlin), vlin = 2 n UT with n = 1.3 (not extracted)
+     - ac runs of each block at 40.6 kHz; .noise at 4.06 and 40.6 kHz for white and flicker noise
+   * - vga
+     - gain from the tail's gm over each setting's output conductance; the gain bits decoded by smooth steps
+     - differential output limited at vmax0 to vmax3, the level where one diode load cuts off
+     - ac runs at the four settings; a transient at 0.4 V peak input for each limit
+   * - mixer
+     - conversion gain a2 (differential current over mean square input), output resistance, pole, output common mode
+     - a2 vlin^2 tanh^2(vd / vlin)
+     - mean output current at 7 and 106 mV rms input, held outputs
+   * - baseband
+     - transimpedance, main pole, V0; op-amp gain, unity-gain frequency and output resistance above its main pole; input capacitance
+     - op-amp output limits, clipped ahead of its pole
+     - ac runs of the idle mixer, bbfb and opamp; a dc sweep of the open-loop opamp; env's impedance at 100 MHz
+
+Agreement with the transistors is the model_agreement row, carrier-band gain at code 6 at each corner. The model leaves out the vga's rise in gain before its output limit (each diode load carries its side's current less the branch current, so its resistance rises as that side's current falls), so large tones settle one code lower on the transistors than around the model. The noise sources act in .noise only, because ngspice runs devices silent in transient; the sensitivity row computes the square law's signal-by-noise and noise-by-noise terms from them.
+
+The logic bench runs ``savwake_cal`` in d_cosim around the model at tt, one deck a case, and counts the cases that break what they must hold.
+
+.. list-table:: Logic bench cases
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Case
+     - Must hold
+     - Result
+LOGIC_ROWS
+
 Layout
 ------
 
@@ -827,10 +870,10 @@ Every resistor that sets a gain is res_high_po. Its temperature coefficient of a
 
 Every capacitor is the kit's MIM capacitor (cap_mim_m3_1). Three MIM couplings, each with a high-value bias element to the next block's common mode, keep offsets from growing along the chain. They replace the switched-resistor offset cancellation of the published baseband. Their high-pass corners stay below 8 kHz at every corner. MIM also sets the cbamp pole, the envelope poles in bbfb and the mixer output, the op-amp compensation and the refmux hold capacitor.
 
-Pending rows
-------------
+Not in this release
+-------------------
 
-The logic bench around the Verilog-A model misses one of its ten cases (a 10 uV tone never asserts cal_done), and the model's vga and mixer compress at a lower level than the transistors, so no tone overloads the model and the calibration steps are not exercised there. The row stands as pending, and the calibration steps are shown on the transistors by the cal_30uv and cal_300uv rows.
+The 5-bit SAR on the envelope and the packet correlator follow in a later release, as the specification says; they are listed in ``signoff/pending``.
 
 Licence
 -------

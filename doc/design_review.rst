@@ -47,8 +47,8 @@ The plan was reviewed twice by reading and hand calculation, once before design 
      - A tone too large for code 0 makes the controller wrap the code or never finish.
      - serious
      - The code is clamped at 0, and two overloads at code 0 end the calibration with cal_done and overload asserted.
-     - logic bench
-     - not built yet
+     - logic bench, cases tone_1mv and tone_3mv
+     - yes
    * - R7
      - At ff_hot the input noise comes to 31 to 34 nV/rtHz against the 32 nV/rtHz row.
      - serious
@@ -71,8 +71,8 @@ The plan was reviewed twice by reading and hand calculation, once before design 
      - Released from reset in silence, the controller finishes at code 6 on two clean decisions and never recalibrates when the preamble arrives.
      - serious
      - After reset the controller listens at code 6 with the slice level selected, and starts calibrating after two tone decisions in a row.
-     - cal_300uv (tone 5 ms after reset); the logic bench's late-tone case
-     - yes (cal_300uv); logic bench not built yet
+     - cal_300uv (tone 5 ms after reset); the logic bench's silence and late-tone cases
+     - yes
    * - S2
      - A 5% error of the vga branch currents against the tails costs about 1.4 dB a vga, enough to lose the 80 mV swing at ff_hot.
      - serious

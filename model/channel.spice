@@ -25,9 +25,10 @@ xcomparator vdd vss env ref clk dout comparator
 + follower_gain={cbamp_follower_gain} follower_rout={cbamp_follower_rout} follower_pole={cbamp_follower_pole}
 + rin={cbamp_rin} cin={cbamp_cin} n={slope_factor} vnoise={cbamp_vnoise} vflicker={cbamp_vflicker}
 .model vga_stage vga gain={vga_gain} rout0={vga_rout0} rout1={vga_rout1} rout2={vga_rout2} rout3={vga_rout3}
-+ pole={vga_pole} rin={vga_rin} cin={vga_cin} n={slope_factor} vnoise={vga_vnoise} vflicker={vga_vflicker}
-.model mixer_stage mixer a2={mixer_a2} vlin={mixer_vlin} rout={mixer_rout} pole={mixer_pole}
++ vmax0={vga_vmax0} vmax1={vga_vmax1} vmax2={vga_vmax2} vmax3={vga_vmax3}
++ pole={vga_pole} rin={vga_rin} cin={vga_cin} vnoise={vga_vnoise} vflicker={vga_vflicker}
+.model mixer_stage mixer a2={mixer_a2} vlin={mixer_vlin} vcm={mixer_vcm} rout={mixer_rout} pole={mixer_pole}
 + rin={mixer_rin} cin={mixer_cin}
 .model baseband_stage baseband rin={bb_rin} gain={bb_gain} pole={bb_pole} v0={bb_v0}
-+ vmin={bb_vmin} vmax={bb_vmax} a0={bb_a0} ugf={bb_ugf} rop={bb_rop}
++ vmin={bb_vmin} vmax={bb_vmax} a0={bb_a0} ugf={bb_ugf} rop={bb_rop} cin={bb_cin}
 .ends

@@ -50,6 +50,7 @@ xmbb vdd 0 cmm cmm bmp bmn nb pb mixer
 xbbfb 0 bmp bmn vref_bb bbp bbn env bbfb
 xopbb vdd 0 bbp bbn env nb pb opamp
 ibbin bmn bmp dc 0 ac 0
+ienv 0 env dc 0 ac 0
 vclk clkd 0 0
 rclk clkd clk 1k
 vslice slice 0 0.54
@@ -76,6 +77,8 @@ let bb_v0 = v(env)
 echo "bb_v0 = $&bb_v0"
 let opamp_vcm = v(bbp)
 echo "opamp_vcm = $&opamp_vcm"
+let mixer_vcm = 0.5*(v(bmp) + v(bmn))
+echo "mixer_vcm = $&mixer_vcm"
 set opamp_vcm = "$&opamp_vcm"
 alter voin dc = $opamp_vcm
 
@@ -229,7 +232,8 @@ echo "bb_zt = $&bb_zt"
 echo "node_pole = $&node_pole"
 echo "zt_pole = $&zt_pole"
 
-* opamp open-loop gain, unity-gain frequency and output resistance
+* opamp open-loop gain, unity-gain frequency, and output resistance above the
+* main pole, where the miller capacitor leaves 1/gm of the output stage
 alter imout acmag = 0
 alter ibbin acmag = 0
 alter voin acmag = 1
@@ -241,9 +245,17 @@ echo "opamp_a0 = $&opamp_a0"
 echo "opamp_ugf = $&opamp_ugf"
 alter voin acmag = 0
 alter ioout acmag = 1
-ac lin 1 1 1
+ac lin 1 40.6k 40.6k
 let opamp_rout = mag(v(oout))
 echo "opamp_rout = $&opamp_rout"
+
+* capacitance that env shows far above the loop's bandwidth, which takes the
+* comparator's kickback; it holds the comparator's own input as well
+alter ioout acmag = 0
+alter ienv acmag = 1
+ac lin 1 100meg 100meg
+let bb_cenv = 1/(2*pi*100e6*mag(v(env)))
+echo "bb_cenv = $&bb_cenv"
 
 .endc
 .end

@@ -20,7 +20,7 @@ set ngbehavior=hsa
 """
 
 FIGURES_AC = (
-    "bb_v0", "opamp_vcm",
+    "bb_v0", "opamp_vcm", "mixer_vcm",
     "lna_yin_re", "lna_yin_im", "lna_av", "lna_yout_re", "lna_yout_im",
     "cbamp_yin_re", "cbamp_yin_im", "cbamp_av1", "cbamp_avf",
     "cbamp_yout_re", "cbamp_yout_im", "cbamp_yd_re", "cbamp_yd_im",
@@ -31,10 +31,11 @@ FIGURES_AC = (
     "lna_noise_low", "lna_noise_carrier", "cbamp_noise_low", "cbamp_noise_carrier",
     "vga_noise_low", "vga_noise_carrier",
     "mixer_z", "node_z", "bb_zt", "node_pole", "zt_pole",
-    "opamp_a0", "opamp_ugf", "opamp_rout",
+    "opamp_a0", "opamp_ugf", "opamp_rout", "bb_cenv",
 )
 FIGURES_MIXER = ("mixer_i_small", "mixer_i_large", "mixer_v_small", "mixer_v_large")
 FIGURES_OPAMP = ("opamp_vmin", "opamp_vmax")
+FIGURES_VGA = ("vga_vmax0", "vga_vmax1", "vga_vmax2", "vga_vmax3")
 
 
 class ExtractionError(Exception):
@@ -188,10 +189,13 @@ def parameters(f):
         p[f"vga_rout{setting}"], _ = side(f[f"vga_yout{setting}_re"], f[f"vga_yout{setting}_im"], f"vga setting {setting}")
     p["vga_rin"], p["vga_cin"] = side(f["vga_yin_re"], f["vga_yin_im"], "vga input")
     p["vga_vnoise"], p["vga_vflicker"] = split_noise(f["vga_noise_low"], f["vga_noise_carrier"], "vga")
+    for setting in range(4):
+        p[f"vga_vmax{setting}"] = f[f"vga_vmax{setting}"]
 
     # mixer, loaded by the baseband inputs
     p["mixer_a2"], p["mixer_vlin"] = mixer_law(f["mixer_i_small"], f["mixer_v_small"], f["mixer_i_large"], f["mixer_v_large"])
     p["mixer_rout"] = f["mixer_z"] / 2
+    p["mixer_vcm"] = f["mixer_vcm"]
     p["mixer_rin"], p["mixer_cin"] = side(f["mixer_yin_re"], f["mixer_yin_im"], "mixer input")
     load = 2 / f["node_z"] - 1 / p["mixer_rout"]
     if load <= 0:
@@ -208,6 +212,11 @@ def parameters(f):
     p["bb_a0"] = f["opamp_a0"]
     p["bb_ugf"] = f["opamp_ugf"]
     p["bb_rop"] = f["opamp_rout"]
+    # env's capacitance is the feedback capacitor in series with the op-amp input's
+    feedback = 1 / (2 * math.pi * p["bb_pole"] * p["bb_gain"] * p["bb_rin"])
+    if f["bb_cenv"] >= feedback:
+        raise ExtractionError("baseband: env's capacitance is not below the feedback capacitor's")
+    p["bb_cin"] = f["bb_cenv"] * feedback / (feedback - f["bb_cenv"])
 
     p["slope_factor"] = SLOPE_FACTOR
     for name, value in p.items():
@@ -233,9 +242,11 @@ def extract(folder):
     text = deck("model parameter extraction", (HERE / "extract.spice").read_text(), header, netlist)
     figures.update(read_figures(run_ngspice(text, folder, "extract"), FIGURES_AC))
 
-    # the op-amp range is swept at the input level of the baseband fixture
     text = deck("model mixer law", (HERE / "extract_mixer.spice").read_text(), header, netlist)
     figures.update(read_figures(run_ngspice(text, folder, "extract_mixer"), FIGURES_MIXER))
+    text = deck("model vga range", (HERE / "extract_vga.spice").read_text(), header, netlist)
+    figures.update(read_figures(run_ngspice(text, folder, "extract_vga"), FIGURES_VGA))
+    # the op-amp range is swept at the input level of the baseband fixture
     body = f".param opamp_vcm={figures['opamp_vcm']:.6g}\n" + (HERE / "extract_opamp.spice").read_text()
     text = deck("model opamp range", body, header, netlist)
     figures.update(read_figures(run_ngspice(text, folder, "extract_opamp"), FIGURES_OPAMP))

@@ -1,8 +1,8 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// every carrier stage is a weak-inversion pair as in the thesis, section 7.1.
-// its differential current gm*vlin*tanh(vd/vlin), with vlin = 2 n UT, flows into
+// the lna and cbamp are weak-inversion pairs as in the thesis, section 7.1.
+// a pair's differential current gm*vlin*tanh(vd/vlin), with vlin = 2 n UT, flows into
 // rout and cout on each side, and its input-referred noise enters as output current.
 // stage nodes are referred to ground because only differences carry the signal.
 
@@ -91,8 +91,11 @@ module cbamp(inp, inn, outp, outn);
 endmodule
 
 // the branches take current from the diode loads, so each setting has its own
-// output resistance while gm stays that of the tail. the gain bits are decoded
-// by smooth steps at half the supply to keep the model continuous.
+// output resistance while gm stays that of the tail. the loads, not the pair,
+// set the large-signal range: the output is gm/gout times the input up to a
+// differential limit vmax of each setting, where one side's diode cuts off.
+// the gain bits are decoded by smooth steps at half the supply to keep the
+// model continuous.
 module vga(inp, inn, outp, outn, g1, g0, vdd, vss);
     inout inp, inn, outp, outn, g1, g0, vdd, vss;
     electrical inp, inn, outp, outn, g1, g0, vdd, vss;
@@ -102,32 +105,35 @@ module vga(inp, inn, outp, outn, g1, g0, vdd, vss);
     parameter real rout1 = 1.6e6 from (0:inf);
     parameter real rout2 = 2.5e6 from (0:inf);
     parameter real rout3 = 4e6 from (0:inf);
+    parameter real vmax0 = 0.2 from (0:inf);
+    parameter real vmax1 = 0.4 from (0:inf);
+    parameter real vmax2 = 0.6 from (0:inf);
+    parameter real vmax3 = 0.9 from (0:inf);
     parameter real pole = 100e3 from (0:inf);
     parameter real rin = 1e9 from (0:inf);
     parameter real cin = 1e-12 from [0:inf);
-    parameter real n = 1.3 from (0:inf);
     parameter real vswitch = 0.05 from (0:inf);
     parameter real vnoise = 50e-9 from [0:inf);
     parameter real vflicker = 0 from [0:inf);
 
-    real gm, cout, vlin, b1, b0, gout;
+    real gm, cout, b1, b0, gout, vlim;
 
     analog begin
         gm = gain/rout3;
         cout = 1/(2*`M_PI*pole*rout3);
-        vlin = 2*n*$vt;
 
         // gain bits
         b1 = 0.5*(1 + tanh((V(g1, vss) - 0.5*V(vdd, vss))/vswitch));
         b0 = 0.5*(1 + tanh((V(g0, vss) - 0.5*V(vdd, vss))/vswitch));
         gout = (1 - b1)*(1 - b0)/rout0 + (1 - b1)*b0/rout1 + b1*(1 - b0)/rout2 + b1*b0/rout3;
+        vlim = (1 - b1)*(1 - b0)*vmax0 + (1 - b1)*b0*vmax1 + b1*(1 - b0)*vmax2 + b1*b0*vmax3;
 
         // input
         I(inp) <+ V(inp)/rin + ddt(cin*V(inp));
         I(inn) <+ V(inn)/rin + ddt(cin*V(inn));
 
         // pair and diode loads
-        I(outn, outp) <+ 0.5*gm*vlin*tanh(V(inp, inn)/vlin);
+        I(outn, outp) <+ 0.5*gout*vlim*tanh(gm*V(inp, inn)/(gout*vlim));
         I(outp) <+ V(outp)*gout + ddt(cout*V(outp));
         I(outn) <+ V(outn)*gout + ddt(cout*V(outn));
 
@@ -140,13 +146,16 @@ endmodule
 // both ports carry the same input, so the differential current is
 // a2*vlin^2*tanh^2(vd/vlin). it is a2 times the mean square for small inputs and
 // compresses as the Gilbert-cell law of the thesis, section 7.3, does. half of it
-// leaves outp and enters outn, as in a held-output measurement.
+// leaves outp and enters outn, as in a held-output measurement. the outputs sit
+// at the loads' common mode, which sets the baseband's input level and with it
+// the current that the op-amp must drive into its feedback resistor.
 module mixer(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
     electrical inp, inn, outp, outn;
 
     parameter real a2 = 50e-6 from (0:inf);
     parameter real vlin = 0.07 from (0:inf);
+    parameter real vcm = 1.4;
     parameter real rout = 2e6 from (0:inf);
     parameter real pole = 10e3 from (0:inf);
     parameter real rin = 1e9 from (0:inf);
@@ -164,15 +173,20 @@ module mixer(inp, inn, outp, outn);
 
         // square law and loads
         I(outp, outn) <+ 0.5*a2*vlin*vlin*x*x;
-        I(outp) <+ V(outp)/rout;
-        I(outn) <+ V(outn)/rout;
+        I(outp) <+ (V(outp) - vcm)/rout;
+        I(outn) <+ (V(outn) - vcm)/rout;
         I(outp, outn) <+ ddt(cout*V(outp, outn));
     end
 endmodule
 
 // difference amplifier, out = v0 + gain*(V(inn) - V(inp)) below the main pole.
 // the op-amp is one pole with its own output limits, clipped ahead of the pole
-// so that it recovers from overload without wind-up.
+// so that it recovers from overload without wind-up. rop is its output
+// resistance above the main pole, 1/gm of the miller output stage, which holds
+// env against the comparator's kickback. the open-loop output resistance below
+// the pole, 13 MOhm at tt, is left out, and a0 is the gain without a load.
+// cin, at each op-amp input, holds the resistors' own capacitance; in series
+// with cf it is the capacitance that env shows far above the loop's bandwidth.
 module baseband(inp, inn, out, vss);
     inout inp, inn, out, vss;
     electrical inp, inn, out, vss;
@@ -187,6 +201,7 @@ module baseband(inp, inn, out, vss);
     parameter real a0 = 3000 from (0:inf);
     parameter real ugf = 50e3 from (0:inf);
     parameter real rop = 100e3 from (0:inf);
+    parameter real cin = 1e-12 from [0:inf);
 
     real rf, cf, tau, vmid, vhalf;
 
@@ -197,11 +212,13 @@ module baseband(inp, inn, out, vss);
         vmid = 0.5*(vmax + vmin);
         vhalf = 0.5*(vmax - vmin);
 
-        // input resistors and feedback networks
+        // input resistors, feedback networks and the op-amp's input capacitance
         I(inp, a) <+ V(inp, a)/rin;
         I(out, a) <+ V(out, a)/rf + ddt(cf*V(out, a));
         I(inn, b) <+ V(inn, b)/rin;
         I(b, vss) <+ (V(b, vss) - v0)/rf + ddt(cf*V(b, vss));
+        I(a, vss) <+ ddt(cin*V(a, vss));
+        I(b, vss) <+ ddt(cin*V(b, vss));
 
         // op-amp
         I(y, vss) <+ V(y, vss) - (vmid + vhalf*tanh(a0*V(b, a)/vhalf)) + tau*ddt(V(y, vss));

@@ -81,7 +81,7 @@ def test_two_pole_recovers_the_first_pole():
 
 def forward(values):
     """Extraction figures that a channel with the given stage values would print."""
-    f = {"bb_v0": values["v0"], "opamp_vcm": 1.25}
+    f = {"bb_v0": values["v0"], "opamp_vcm": 1.25, "mixer_vcm": values["mixer_vcm"]}
     for stage in ("lna", "cbamp", "vga", "mixer"):
         f[f"{stage}_yin_re"], f[f"{stage}_yin_im"] = admittance(values[f"{stage}_rin"], values[f"{stage}_cin"])
     y = complex(*admittance(values["lna_rout"], values["lna_cout"]))
@@ -105,7 +105,10 @@ def forward(values):
     for _ in range(60):
         f3 = values["bb_pole"] * math.sqrt(2 / (1 + (f3 / values["node_pole"]) ** 2) - 1)
     f["zt_pole"] = f3
-    f.update(opamp_a0=2e4, opamp_ugf=3e6, opamp_rout=13e6, opamp_vmin=0.1, opamp_vmax=1.7)
+    f.update(opamp_a0=2e4, opamp_ugf=3e6, opamp_rout=137e3, opamp_vmin=0.1, opamp_vmax=1.7)
+    feedback = 1 / (2 * math.pi * values["bb_pole"] * values["bb_gain"] * values["bb_rin"])
+    f["bb_cenv"] = feedback * values["bb_cin"] / (feedback + values["bb_cin"])
+    f.update({f"vga_vmax{setting}": values[f"vga_vmax{setting}"] for setting in range(4)})
     f["mixer_i_small"], f["mixer_i_large"] = mixer_currents(values["a2"], values["vlin"], 7e-3, 53e-3)
     f["mixer_v_small"], f["mixer_v_large"] = 7e-3, 53e-3
     return f
@@ -118,8 +121,8 @@ VALUES = {
     "cbamp_gm": 10e-6, "cbamp_rout": 700e3, "cbamp_cout": 1.9e-12,
     "follower_gm": 5.3e-6, "follower_rout": 160e3, "follower_cout": 0.2e-12,
     "vga_gm": 2.6e-6, "vga_rout0": 0.38e6, "vga_rout1": 0.66e6, "vga_rout2": 1.06e6, "vga_rout3": 1.82e6,
-    "vga_cout": 0.22e-12, "mixer_rout": 1.9e6, "bb_rin": 5.5e6, "bb_gain": 5.8, "bb_pole": 700.0,
-    "node_pole": 10e3, "a2": 50e-6, "vlin": 0.09,
+    "vga_cout": 0.22e-12, "vga_vmax0": 0.21, "vga_vmax1": 0.4, "vga_vmax2": 0.6, "vga_vmax3": 0.88, "mixer_rout": 1.9e6, "bb_rin": 5.5e6, "bb_gain": 5.8, "bb_pole": 700.0,
+    "node_pole": 10e3, "a2": 50e-6, "vlin": 0.09, "mixer_vcm": 1.37, "bb_cin": 1.6e-12,
 }
 
 
@@ -133,11 +136,14 @@ def test_parameters_recover_a_known_channel():
     assert p["cbamp_follower_gain"] == pytest.approx(5.3e-6 * 160e3, rel=1e-6)
     assert p["vga_gain"] == pytest.approx(2.6e-6 * 1.82e6, rel=1e-6)
     assert [p[f"vga_rout{k}"] for k in range(4)] == pytest.approx([0.38e6, 0.66e6, 1.06e6, 1.82e6], rel=1e-6)
+    assert [p[f"vga_vmax{k}"] for k in range(4)] == pytest.approx([0.21, 0.4, 0.6, 0.88], rel=1e-6)
     assert p["mixer_a2"] == pytest.approx(50e-6, rel=1e-4)
     assert p["mixer_rout"] == pytest.approx(1.9e6, rel=1e-6)
+    assert p["mixer_vcm"] == pytest.approx(1.37, rel=1e-6)
     assert p["bb_rin"] == pytest.approx(5.5e6, rel=1e-6)
     assert p["bb_gain"] == pytest.approx(5.8, rel=1e-6)
     assert p["bb_pole"] == pytest.approx(700.0, rel=1e-6)
+    assert p["bb_cin"] == pytest.approx(1.6e-12, rel=1e-6)
     # the mixer's own pole is the loaded node pole scaled to its own resistance
     parallel = 1 / (1 / 1.9e6 + 1 / 5.5e6)
     assert p["mixer_pole"] == pytest.approx(10e3 * parallel / 1.9e6, rel=1e-6)
@@ -145,7 +151,7 @@ def test_parameters_recover_a_known_channel():
 
 def test_parameters_from_the_typical_extraction():
     text = (CASES / "model_extract_tt.txt").read_text()
-    names = params.FIGURES_AC + params.FIGURES_MIXER + params.FIGURES_OPAMP
+    names = params.FIGURES_AC + params.FIGURES_MIXER + params.FIGURES_OPAMP + params.FIGURES_VGA
     p = params.parameters(params.read_figures(text, names))
     assert p["lna_gain"] == pytest.approx(11.68, rel=0.01)
     assert p["vga_rout0"] < p["vga_rout1"] < p["vga_rout2"] < p["vga_rout3"]
@@ -165,7 +171,7 @@ def test_read_figures_rejects_missing_or_garbled(text):
 
 def test_truncated_extraction_fails():
     lines = (CASES / "model_extract_tt.txt").read_text().splitlines()
-    names = params.FIGURES_AC + params.FIGURES_MIXER + params.FIGURES_OPAMP
+    names = params.FIGURES_AC + params.FIGURES_MIXER + params.FIGURES_OPAMP + params.FIGURES_VGA
     with pytest.raises(params.ExtractionError):
         params.read_figures("\n".join(lines[: len(lines) // 2]), names)
 
