@@ -218,55 +218,55 @@ The gain code runs from 0 to 6 in steps near 4 dB. The lower three steps raise v
      - 36.3
      - 38.4
      - 32.1
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
    * - 1
      - 1
      - 0
      - 41.1
      - 43.2
      - 36.9
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
    * - 2
      - 2
      - 0
      - 45.0
      - 47.1
      - 40.9
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
    * - 3
      - 3
      - 0
      - 49.6
      - 51.4
      - 45.7
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
    * - 4
      - 3
      - 1
      - 54.3
      - 56.3
      - 50.4
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
    * - 5
      - 3
      - 2
      - 58.2
      - 60.3
      - 54.5
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
    * - 6
      - 3
      - 3
      - 62.6
      - 64.5
      - 59.1
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
 
 .. end of gain codes
 
 .. figure:: gain_steps.png
 
-   Carrier-band gain against code at the three corners, extracted lna and cbamp, other blocks schematic. Signoff run of commit 8c12891, 2026-12-22.
+   Carrier-band gain against code at the three corners, extracted lna and cbamp, other blocks schematic. Signoff run of commit bb67710, 2026-12-22.
 
 Calibration
 ~~~~~~~~~~~
@@ -297,7 +297,7 @@ The code never goes below 0. Two overloads in a row at code 0 also end the calib
 
 .. figure:: calibration.png
 
-   Calibration record at tt for 30 uV and 300 uV rms tones: env, the two reference levels and the gain code, whole circuit with the lna and cbamp extracted and the controller in d_cosim. At 30 uV code 6 already holds env between the levels. At 300 uV the code steps down to 1. Signoff run of commit 8c12891, 2026-12-22.
+   Calibration record at tt for 30 uV and 300 uV rms tones: env, the two reference levels and the gain code, whole circuit with the lna and cbamp extracted and the controller in d_cosim. At 30 uV code 6 already holds env between the levels. At 300 uV the code steps down to 1, one step every two clock periods. Signoff run of commit bb67710, 2026-12-22.
 
 Electrical characteristics
 --------------------------
@@ -328,7 +328,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 64.56
      - 59.14
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - gain_range
      - carrier-band gain at code 6 over code 0, 40.6 kHz (schematic)
@@ -337,7 +337,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 26.14
      - 27
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - gain_monotonic
      - smallest gain step between adjacent codes 0 to 6; every step raises the gain (schematic)
@@ -346,7 +346,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 3.962
      - 4.024
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - input_noise
      - chain input-referred noise at the IC input, 40.6 kHz, tank resistance noiseless; .noise, core extracted once drawn
@@ -355,7 +355,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 23.38
      - 29.04
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - main_tt_swing
      - lowest mark envelope minus highest space envelope, whole circuit (transistors)
@@ -364,7 +364,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - main_tt_errors
      - bits of the 8-bit pattern decided wrongly by the comparator, whole circuit (transistors)
@@ -373,7 +373,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - main_swing
      - lowest mark envelope minus highest space envelope, whole circuit (transistors)
@@ -382,7 +382,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 1124
      - 205.8
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - main_errors
      - bits of the 8-bit pattern decided wrongly by the comparator, whole circuit (transistors)
@@ -391,7 +391,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0
      - 0
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - comparator_offset (30 samples)
      - input offset before trim, mean plus and minus three sigma over fixed-seed mismatch samples (transistors)
@@ -400,7 +400,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - opamp_phase_margin
      - loop-gain phase margin of the baseband op-amp in its feedback network, loaded by the comparator (transistors)
@@ -409,7 +409,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 72.72
      - 63.09
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - reference_buffer_phase_margin
      - loop-gain phase margin of the vref_bb reference buffer in its baseband load, from a loop-gain probe, not from a step (transistors)
@@ -418,7 +418,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 73.14
      - 73.41
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - startup
      - from the end of a 100 us supply ramp, all nodes starting at 0 V, until env and every capacitively coupled gate of the vgas and mixer stay within 10 mV of their idle operating point (transistors)
@@ -427,7 +427,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 1.149
      - 0.581
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - calibration_30uv_settle
      - 30 uV rms preamble tone: from calibration start to the last code change, the code then held to the end of the run
@@ -436,7 +436,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - calibration_30uv_window
      - 30 uV rms tone: envelope after settling, the lesser of its distance above the slice level and below the overload level
@@ -445,25 +445,25 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - calibration_300uv_settle
      - 300 uV rms preamble tone: from calibration start to the last code change, the code then held to the end of the run
      - at most 16 ms
-     - 5.8
+     - 10.8
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - calibration_300uv_window
      - 300 uV rms tone: envelope after settling, the lesser of its distance above the slice level and below the overload level
      - at least 0 mV
-     - 390.9
+     - 391
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - supply_current
      - mean current from the 1.8 V supply with no signal, comparator clocked, bench bias current included; from a transient
@@ -472,7 +472,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - model_agreement
      - magnitude of the difference between the Verilog-A model and the transistors on carrier-band gain at 40.6 kHz, code 6
@@ -481,7 +481,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.0378
      - 0.0189
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - sensitivity
      - estimated input for 10 dB output SNR, from .noise and the model (an estimate: ngspice has no periodic noise)
@@ -490,17 +490,17 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 6.524
      - 9.291
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met (stretch row, gates nothing)
    * - logic_bench
      - failed checks of the self-checking calibration bench around the receiver model
      - at most 0
-     - 1
+     - 0
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
-     - not met
+     - signoff run of commit bb67710, 2026-12-22
+     - met
    * - logic_reset
      - outputs still unknown after reset in the Icarus reset test
      - at most 0
@@ -508,7 +508,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - logic_setup_slack
      - worst setup slack of the routed calibration logic at the slow and fast corners, 5% derate
@@ -517,7 +517,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - logic_hold_slack
      - worst hold slack of the routed calibration logic at the slow and fast corners, 5% derate
@@ -526,7 +526,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - logic_route
      - routing and antenna violations of the routed calibration logic
@@ -535,7 +535,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
 
 .. list-table:: Design rows of the project
@@ -558,7 +558,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.2467
      - 0.3264
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - overload_headroom
      - upper limit of env less the overload level, comparator offset and noise pedestal (estimated with a tone of the noise's mean square)
@@ -567,7 +567,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 179.3
      - 369.4
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - lna_tail_margin
      - lna tail drain-source voltage over its saturation voltage, with the floating source across the tank
@@ -576,7 +576,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 244.3
      - 215.8
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - lna_input_bias
      - lna gate common mode less vcm_in, with the floating source across the tank
@@ -585,7 +585,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0
      - 0
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - envelope_ripple
      - 81.2 kHz ripple on env in a mark, peak to peak, comparator kickback left out
@@ -594,7 +594,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 1.171
      - 0.587
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - main_swing_mismatch (3 samples)
      - the main function's envelope swing with fixed-seed mismatch, levels trimmed to each sample's own V0
@@ -603,7 +603,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - main_errors_mismatch (3 samples)
      - bits decided wrongly with fixed-seed mismatch, levels trimmed to each sample's own V0
@@ -612,7 +612,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - mismatch_carrier_gain (30 samples)
      - carrier-band gain at code 6 with fixed-seed mismatch; 55.0 dB is the gain at which the ff_hot ook swing (205.8 mV at 59.1 dB, run of 8c12891) falls to 80 mV by the square law
@@ -621,7 +621,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      - 58.09 to 60.01
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - mismatch_v0 (30 samples)
      - no-signal envelope V0 with fixed-seed mismatch
@@ -630,7 +630,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.4737 to 0.5749
      - 0.5486 to 0.6277
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - comparator_offset_corners (10 samples)
      - comparator offset at the slice level, 3 sigma about the mean over fixed-seed samples
@@ -639,7 +639,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - \-8.282 to 7.982
      - \-10.32 to 14.02
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - comparator_offset_overload (10 samples)
      - comparator offset at the overload level, 3 sigma about the mean over fixed-seed samples
@@ -648,7 +648,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - bias_unit
      - unit current of the nb rail, which every tail multiplies
@@ -657,7 +657,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 95.97
      - 106.6
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - lna_gain
      - lna gain at 40.6 kHz, loaded by the cbamp
@@ -666,7 +666,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 22.35
      - 19.74
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - cbamp_gain
      - cbamp gain at 40.6 kHz after the followers, loaded by vga1
@@ -675,7 +675,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 15.83
      - 13.8
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - cbamp_pole
      - band-limiting pole of the cbamp loads
@@ -684,7 +684,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 110.7
      - 173.2
      - extracted lna and cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - vga_range
      - gain of one vga at setting 3 over setting 0, 40.6 kHz
@@ -693,7 +693,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 13.08
      - 13.7
      - extracted cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - vga_highpass
      - high-pass corner of the vga input coupling
@@ -702,7 +702,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 3.041
      - 1.641
      - extracted cbamp
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - mixer_a2
      - mixer conversion gain, differential output current over the mean square of the input; 40 uA/V2 at typical less the quarter that 70 C takes
@@ -711,7 +711,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 60.74
      - 37.28
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - opamp_gain
      - open-loop gain of the baseband op-amp
@@ -720,7 +720,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 84.99
      - 82.08
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - bbfb_pole
      - main envelope pole of the baseband network
@@ -729,7 +729,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 573.9
      - 869
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - comparator_decision
      - time from the clock edge to a decision on 5 mV at the slice level
@@ -738,7 +738,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.058
      - 0.043
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
    * - refmux_settle
      - time for the reference to come within 1 mV of the overload level after ref_sel rises
@@ -747,20 +747,20 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.2102
      - 0.0963
      - schematic
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
      - met
 
 .. end of characteristics
 
-The 30 uV calibration settles in 0 ms because code 6 already holds its envelope between the two levels. At ss_cold, env clips near the supply in a mark, which is why the ss_cold swing is the largest and its ripple is read on a clipped envelope.
+The 30 uV calibration settles in 0 ms because code 6 already holds its envelope between the two levels. The 300 uV calibration steps from code 6 to code 1, one step every two clock periods, and settles 10.8 ms after the tone starts; around the model the same tone settles at code 2 (logic bench), because the model leaves out the vga's rise in gain before its output limit. At ss_cold, env clips near the supply in a mark, which is why the ss_cold swing is the largest and its ripple is read on a clipped envelope.
 
 .. figure:: ook_envelope.png
 
-   Envelope of the 8-bit pattern 01011100 at 30 uV rms and code 6 at the three corners, with the comparator's decisions at tt, whole circuit with the lna and cbamp extracted. Signoff run of commit 8c12891, 2026-12-22.
+   Envelope of the 8-bit pattern 01011100 at 30 uV rms and code 6 at the three corners, with the comparator's decisions at tt, whole circuit with the lna and cbamp extracted. Signoff run of commit bb67710, 2026-12-22.
 
 .. figure:: input_noise.png
 
-   Input-referred noise density against frequency at code 6, from the IC input to the mixer input, with the tank resistance noiseless, lna and cbamp extracted. The output noise of the noise testbench is referred to its source by ngspice and brought to the IC input by the transfer of the tank and the lna input, computed from their element values. At 40.6 kHz the curves agree with the testbench's input_noise figure within 1%. From ``signoff sim`` runs of the noise testbench at commit 8c12891, 2026-12-22.
+   Input-referred noise density against frequency at code 6, from the IC input to the mixer input, with the tank resistance noiseless, lna and cbamp extracted. The output noise of the noise testbench is referred to its source by ngspice and brought to the IC input by the transfer of the tank and the lna input, computed from their element values. At 40.6 kHz the curves agree with the testbench's input_noise figure within 1%. Signoff run of commit bb67710, 2026-12-22.
 
 Behavioural model
 -----------------
@@ -796,14 +796,58 @@ Agreement with the transistors is the model_agreement row, carrier-band gain at 
 
 The logic bench runs ``savwake_cal`` in d_cosim around the model at tt, one deck a case, and counts the cases that break what they must hold.
 
-.. list-table:: Logic bench cases
+.. written by doc/table.py (logic cases), edit that script rather than this table
+
+.. list-table:: Logic bench cases, around the model at tt
    :header-rows: 1
-   :widths: 16 44 40
+   :widths: 12 40 30 18
 
    * - Case
      - Must hold
      - Result
-LOGIC_ROWS
+     - Run
+   * - silence
+     - no calibration starts: code 6, cal_done low
+     - code 6, listening
+     - signoff run of commit bb67710, 2026-12-22
+   * - tone_10uv
+     - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
+     - code 6 after 0.0 ms, 31 mV inside the levels
+     - signoff run of commit bb67710, 2026-12-22
+   * - tone_30uv
+     - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
+     - code 6 after 0.0 ms, 352 mV inside the levels
+     - signoff run of commit bb67710, 2026-12-22
+   * - tone_100uv
+     - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
+     - code 4 after 5.0 ms, 97 mV inside the levels
+     - signoff run of commit bb67710, 2026-12-22
+   * - tone_300uv
+     - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
+     - code 2 after 9.0 ms, 80 mV inside the levels
+     - signoff run of commit bb67710, 2026-12-22
+   * - tone_1mv
+     - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
+     - overload at code 0 after 13.0 ms
+     - signoff run of commit bb67710, 2026-12-22
+   * - tone_3mv
+     - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
+     - overload at code 0 after 13.0 ms
+     - signoff run of commit bb67710, 2026-12-22
+   * - late_tone
+     - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 10.2 ms
+     - code 2 after 8.8 ms, 80 mV inside the levels
+     - signoff run of commit bb67710, 2026-12-22
+   * - tone_stops
+     - cal_done asserted and the code settled within 16 ms of the tone; tone from 1 ms
+     - finished at code 5 after 3.0 ms
+     - signoff run of commit bb67710, 2026-12-22
+   * - on_overload
+     - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
+     - code 5 after 3.0 ms, 405 mV inside the levels
+     - signoff run of commit bb67710, 2026-12-22
+
+.. end of logic cases
 
 Layout
 ------
@@ -829,14 +873,14 @@ The lna and cbamp are drawn by ``layout/draw.py`` with gdstk. The lna input pair
      - no violation
      - 17 devices and 8 ports match
      - 21.32 / 22.36 / 19.74
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
    * - cbamp
      - 11641
      - 262
      - no violation
      - 16 devices and 7 ports match
      - 15.13 / 15.81 / 13.82
-     - signoff run of commit 2ddd873, 2026-12-22
+     - signoff run of commit bb67710, 2026-12-22
 
 .. end of layout
 

@@ -135,6 +135,29 @@ def gain_codes(root, run):
     return list_table("Carrier-band gain by code, extracted lna and cbamp", header, body, [6, 5, 5, 8, 8, 8, 20])
 
 
+def logic_cases(root, run):
+    sys.path.insert(0, str(ROOT))
+    from measure.logic_bench import CASES
+
+    holds = {
+        "listen": "no calibration starts: code 6, cal_done low",
+        "settle": "cal_done asserted and the code settled within 16 ms of the tone, with env between "
+                  "the levels from 2 ms later, or overload asserted at code 0",
+        "finish": "cal_done asserted and the code settled within 16 ms of the tone",
+    }
+    text = (root / "savwake/spec/logic/tt/command.log").read_text()
+    results = {name: ("failed: " if failed else "") + summary
+               for name, failed, summary in re.findall(r"^case (\w+)( failed)?: (.*)$", text, re.MULTILINE)}
+    body = []
+    for name, (kind, start) in CASES.items():
+        if name not in results:
+            raise SystemExit(f"logic bench: no result for case {name}")
+        body.append([name, f"{holds[kind]}; tone from {start * 1e3:g} ms" if kind != "listen" else holds[kind],
+                     results[name], run])
+    header = ["Case", "Must hold", "Result", "Run"]
+    return list_table("Logic bench cases, around the model at tt", header, body, [12, 40, 30, 18])
+
+
 def replace(document, name, text):
     begin, end = BEGIN.format(name), END.format(name)
     start, stop = document.find(begin), document.find(end)
@@ -162,6 +185,7 @@ def main(argv=None):
     document = replace(document, "characteristics", characteristics)
     document = replace(document, "gain codes", gain_codes(root, run))
     document = replace(document, "layout", layout(root, run))
+    document = replace(document, "logic cases", logic_cases(root, run))
     DATASHEET.write_text(document)
     print(f"wrote the tables of {DATASHEET} from {root}")
     return 0

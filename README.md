@@ -29,7 +29,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 8c12891 (2026-12-22). In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. Rows marked pending are listed in `signoff/pending` with their reasons. The CI run of commit 2ddd873, after the last review, gave the same figures to the printed digits, in 768 s.
+The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit bb67710 (2026-12-22), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists only the SAR and the packet correlator, which the specification leaves to a later release.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -47,18 +47,18 @@ The figures below come from `signoff run` on every configuration in `signoff/`, 
 | startup | at most 2 ms | 0.61 | 1.15 | 0.58 | schematic | met |
 | calibration_30uv_settle | at most 16 ms | 0.0 | | | extracted core | met |
 | calibration_30uv_window | at least 0 mV | 274.7 | | | extracted core | met |
-| calibration_300uv_settle | at most 16 ms | 5.8 | | | extracted core | met |
-| calibration_300uv_window | at least 0 mV | 390.9 | | | extracted core | met |
+| calibration_300uv_settle | at most 16 ms | 10.8 | | | extracted core | met |
+| calibration_300uv_window | at least 0 mV | 391.0 | | | extracted core | met |
 | supply_current | at most 11 uA | 10.1 | | | schematic | met |
 | model_agreement | at most 1 dB | 0.059 | 0.038 | 0.019 | model against the extracted core | met |
 | sensitivity (stretch) | at most 19 uV rms | 7.57 | 6.52 | 9.29 | model and .noise, an estimate | met |
-| logic_bench | 0 failed cases | 1 | | | model, transistor comparator, controller in d_cosim | pending |
+| logic_bench | 0 failed cases | 0 | | | model, transistor comparator, controller in d_cosim | met |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus | met |
 | logic_setup_slack | at least 0 ns | 449996.6 | | | OpenROAD flow, slow and fast corners, 5% derate | met |
 | logic_hold_slack | at least 0 ns | 0.233 | | | OpenROAD flow, slow and fast corners, 5% derate | met |
 | logic_route | 0 violations | 0 | | | OpenROAD flow | met |
 
-The 30 uV tone settles in 0 ms because code 6 already holds its envelope between the two levels. The logic bench misses its 10 uV case, and the model compresses before the transistors, so no case around the model steps the code (see `doc/failures.rst`, "Model compresses before the transistors"). The logic slack figures are the worse of the slow and fast corners, with outputs launched on the falling edge of the 1 kHz clock. The supply bench, the loop benches and the comparator benches contain no lna or cbamp, so their figures are schematic only.
+The 30 uV tone settles in 0 ms because code 6 already holds its envelope between the two levels. The 300 uV tone steps the code from 6 to 1, one step every two clock periods. All ten cases of the logic bench hold around the model (the datasheet lists them); tones of 1 mV and 3 mV end with overload at code 0 after 13 ms. The logic slack figures are the worse of the slow and fast corners, with outputs launched on the falling edge of the 1 kHz clock. The supply bench, the loop benches and the comparator benches contain no lna or cbamp, so their figures are schematic only.
 
 The project's own rows, from the same run:
 
@@ -109,7 +109,7 @@ The extracted core gains about 1 dB at ff_hot and loses 0.9 nV/rtHz of noise the
 
 ### Run time
 
-CI took 672 s in all on eight cores (commit 8c12891). In the previous full run, with the machine shared with three other jobs, the ook deck took about 180 s at each corner, cal_30uv 264 s and cal_300uv 330 s, as wall times of one ngspice thread read from the run folders' file times.
+CI took 882 s in all on eight cores (commit bb67710), of which 570 s were the channel's rows and 287 s its three planted faults, each run in a copy of the project. In an earlier full run, with the machine shared with three other jobs, the ook deck took about 180 s at each corner, cal_30uv 264 s and cal_300uv 330 s, as wall times of one ngspice thread read from the run folders' file times.
 
 ## Use
 
