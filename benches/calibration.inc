@@ -6,23 +6,9 @@
 vdd vdd 0 pwl(0 0 100u {vdd})
 ibias vdd ibias 500n
 
-* transducer and tank, driven by a floating source behind 10 MOhm
-cfilm inp inn 1.14n
-ltank inp inn 10m
-ctank inp inn 0.41n
-rtank inp inn 36.3k
-bsig src inn v = {peak}*v(tone)*sin(2*pi*40.6k*time)
-rsrc src inp 10meg
+* tank and tone; tank_uv reports the level reached
+.include benches/tone.inc
 vtone tone 0 pwl(0 0 {tone_start} 0 {tone_start + 1u} 1)
-
-* source peak for the tone's rms level across the tank, from the tank's admittance
-* and the lna input (9 MOhm and 3.2 pF at tt, from an ac run of the carrier bench).
-* d_cosim runs once a deck, so no ac run can precede the transient; tank_uv
-* reports the level reached.
-.param omega={2*3.14159265*40.6k}
-.param conductance={1/36.3k + 1/9meg}
-.param susceptance={omega*(1.55n + 3.2p) - 1/(omega*10m)}
-.param peak={tone_uv*1e-6*sqrt(2)*sqrt((1 + 10meg*conductance)*(1 + 10meg*conductance) + (10meg*susceptance)*(10meg*susceptance))}
 
 * clock through 1 kOhm with 10 ns edges from 3.5 ms; reset released at 3.2 ms,
 * once the channel has started

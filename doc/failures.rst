@@ -157,7 +157,7 @@ Time step too small at the tone's start
    Every tone case of the logic bench stopped at 1.01 ms with "Timestep too small" at the model's cbamp node, where the tone stepped from 0 to its full level in 1 us. The tone now rises and falls in 50 us.
 
 Model compresses before the transistors
-   Around the model, every tone from 30 uV to 3 mV held code 6 with the envelope between the levels, and 10 uV never asserted cal_done (logic bench, tt). Three causes, found by driving the model and the transistor channel with the same tones at code 6 (tt, schematic with the extracted lna and cbamp). The model's mixer outputs sat at 0 V, not at the loads' 1.37 V, so the op-amp had to drive about 40 nA into its feedback resistor through 13 MOhm, and env stopped near 1.2 V where the transistors reach 1.8 V. The vga's output was limited at its gain times 2nUT, 0.32 V at setting 3, where the diode loads carry 0.88 V. And env had no capacitance in the model, so the comparator's kickback moved it by up to 1.3 V and turned decisions with 300 mV of overdrive. The mixer now has its output common mode, the vga a differential output limit for each setting from a large-signal transient, and the op-amp its output resistance above the main pole (137 kOhm, 1/gm of the Miller stage) and the input capacitance that gives env its 1.3 pF at 100 MHz. The kickback on env is now 50 to 70 mV.
+   Around the model, every tone from 30 uV to 3 mV held code 6 with the envelope between the levels, and 10 uV never asserted cal_done (logic bench, tt). Three causes, found by driving the model and the transistor channel with the same tones at code 6 (tt, schematic with the extracted lna and cbamp; the figures below come from these probe decks and from the tone_300uv case run with env and ref saved, none of which is kept in the repository). The model's mixer outputs sat at 0 V, not at the loads' 1.37 V, so the op-amp had to drive about 40 nA into its feedback resistor through 13 MOhm, and env stopped near 1.2 V where the transistors reach 1.8 V. The vga's output was limited at its gain times 2nUT, 0.32 V at setting 3, where the diode loads carry 0.88 V. And env had no capacitance in the model, so the comparator's kickback moved it by up to 1.3 V and turned decisions with 300 mV of overdrive. The mixer now has its output common mode, the vga a differential output limit for each setting from a large-signal transient, and the op-amp its output resistance above the main pole (137 kOhm, 1/gm of the Miller stage) and the input capacitance that gives env its 1.3 pF at 100 MHz. The kickback on env is now 50 to 70 mV.
 
 Every falling clock edge stepped the controller twice
    Around the model the controller left LISTEN after one tone decision and skipped SETTLE, so the code fell by one each clock period instead of every second one. The adc bridge had two thresholds, 0.3 and 0.7 of the supply, and reads unknown between them; Icarus takes 1 to x and x to 0 as two falling edges. The transistor calibration benches share the same bridges (benches/controller.inc), so their earlier settle times were too short as well: cal_300uv settled in 5.8 ms in the sign-off run of 8c12891 and settles in 10.8 ms, at the same code 1, in that of bb67710. The bridge now has one threshold at half the supply, and tests/test_controller_bridge.py drives the bridges with a stepped comparator output and checks one state change a falling edge.

@@ -105,7 +105,8 @@ def run_case(name, folder, header, netlist, params):
                            (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
                             "sky130_fd_sc_hd.spice"),
                            (ROOT / "benches/logic/calibration_model.inc", "calibration_model.inc"),
-                           (ROOT / "benches/controller.inc", "controller.inc")):
+                           (ROOT / "benches/controller.inc", "controller.inc"),
+                           (ROOT / "benches/tone.inc", "tone.inc")):
         link = folder / target
         if link.is_symlink() or link.exists():
             link.unlink()

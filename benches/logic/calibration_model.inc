@@ -7,21 +7,9 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias 500n
 
-* transducer and tank, driven by a floating source behind 10 MOhm
-cfilm inp inn 1.14n
-ltank inp inn 10m
-ctank inp inn 0.41n
-rtank inp inn 36.3k
-bsig src inn v = {peak}*v(tone)*sin(2*pi*40.6k*time)
-rsrc src inp 10meg
+* tank and tone, as in the transistor calibration benches
+.include tone.inc
 vtone tone 0 pwl(0 0 {tone_start} 0 {tone_start + 50u} 1 {tone_stop} 1 {tone_stop + 50u} 0)
-
-* source peak for the tone's rms level across the tank, as in the transistor
-* calibration benches
-.param omega={2*3.14159265*40.6k}
-.param conductance={1/36.3k + 1/9meg}
-.param susceptance={omega*(1.55n + 3.2p) - 1/(omega*10m)}
-.param peak={tone_uv*1e-6*sqrt(2)*sqrt((1 + 10meg*conductance)*(1 + 10meg*conductance) + (10meg*susceptance)*(10meg*susceptance))}
 
 * clock through 1 kOhm with 10 ns edges from 0.5 ms; reset released at 0.2 ms
 vck ckd 0 pulse(0 {vdd} 0.5m 10n 10n 0.5m 1m)
