@@ -29,7 +29,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit bb67710 (2026-12-22), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists only the SAR and the packet correlator, which the specification leaves to a later release.
+The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit bb67710 (2026-12-22), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists only the SAR and the packet correlator, which the specification leaves to a later release. The CI run of commit 8e521fe, after the review that moved the calibration decks' tank and tone into one file, gave the same figures and cases to the printed digits, in 813 s.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
