@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic reset_test flow layout model test pytest signoff run crossings clean
+.PHONY: all logic reset_test flow layout model test pytest signoff run crossings drift clean
 
 all: logic layout model
 
@@ -60,6 +60,10 @@ crossings: logic layout
 	mkdir -p build
 	signoff run signoff/crossings/crossings.toml > build/crossings.log 2>&1; code=$$?; \
 	cat build/crossings.log; cp build/signoff/crossings/spec/table.md build/crossings_table.md; exit $$code
+
+# levels trimmed once at 27 C and 1.8 V against the on-chip levels, outside CI
+drift: logic layout model
+	$(PYTHON) tools/drift.py
 
 clean:
 	rm -rf build

@@ -23,7 +23,8 @@ xamp vdd 0 ap_in an_in env nb pb opamp
 * comparator idle, clk held low
 vclk clkd 0 0
 rclk clkd clk 1k
-vslice slice 0 0.54
+vslice sld 0 0.54
+rslice sld slice 10k
 xload vdd 0 env slice clk dout comparator
 
 * 100 nA load step, drawn then returned

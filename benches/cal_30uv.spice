@@ -8,11 +8,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save env clk dout inp inn vslice vovl cal_done overload g11 g10 g21 g20
+save env clk dout inp inn mean vslice vovl cal_done overload g11 g10 g21 g20
 tran 0.5u 32m 0 0.5u uic
-meas tran v0 find v(vslice) at=3.9m
-let v0_v = v0 - 0.04
-echo "v0_v = $&v0_v"
+meas tran silent_mean_v find v(mean) at=3.9m
+echo "noise_nv = 32"
 let tank = v(inp) - v(inn)
 meas tran tank_rms rms tank from=5m to=9m
 let tank_uv = tank_rms*1e6

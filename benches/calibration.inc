@@ -2,13 +2,17 @@
 .include circuits/savwake.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supply ramps from 0 V in 100 us, every node starting at 0 V
+* supply and bias current ramp from 0 in 100 us, every node starting at 0 V
 vdd vdd 0 pwl(0 0 100u {vdd})
-ibias vdd ibias 500n
+ibias vdd ibias dc 0 pwl(0 0 100u 500n)
 
 * tank and tone; tank_uv reports the level reached
 .include benches/tone.inc
 vtone tone 0 pwl(0 0 {tone_start} 0 {tone_start + 1u} 1)
+
+* the specification's 32 nV/rtHz: d_cosim runs once a deck, so no .noise can come first
+.param noise_nv=32
+.include benches/noise_source.inc
 
 * clock through 1 kOhm with 10 ns edges from 3.5 ms; reset released at 3.2 ms,
 * once the channel has started
@@ -19,14 +23,19 @@ vrst rst 0 pwl(0 0 3.2m 0 3.20001m {vdd})
 * controller in d_cosim, outputs through kit buffers and 1 kOhm
 .include benches/controller.inc
 
-* reference levels from this run's no-signal envelope: the switch is closed
-* through start-up and opens at 3 ms, before the first clock edge, so hold keeps v0
-vtrim trim 0 pwl(0 1 3m 1 3.01m 0)
-strim env hold trim 0 trimswitch
-.model trimswitch sw vt=0.5 vh=0.1 ron=1k roff=1e15
-chold hold 0 1n
-bslice vslice 0 v = v(hold) + 0.04
-bovl vovl 0 v = v(hold) + 0.9
+* trim: the mean of env from 1 to 3 ms, after start-up and before the first
+* clock edge, held after, levels through 10 kOhm
+vwin win 0 pwl(0 0 1m 0 1.001m 1 3m 1 3.001m 0)
+bmean 0 mean i = 1n/2m*v(env)*v(win)
+cmean mean 0 1n
+rmean mean 0 1e12
+bslice sld 0 v = v(mean) + 0.04
+bovl ovd 0 v = v(mean) + 0.9
+rslice sld vslice 10k
+rovl ovd vovl 10k
 
-xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout savwake
+* bench levels
+rext vdd ext 1k
+
+xtop vdd 0 inp_lna inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout ext trk acq savwake
 

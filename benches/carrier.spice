@@ -20,11 +20,17 @@ rg21 hi g21 1k
 rg20 hi g20 1k
 vlo lo 0 0
 rsel lo sel 1k
+* bench levels, tracker idle
+rext hi ext 1k
+rtrk lo trk 1k
+racq lo acq 1k
 rclk lo clk 1k
-vslice vslice 0 0.54
-vovl vovl 0 1.44
+vslice sld 0 0.54
+vovl ovd 0 1.44
+rslice sld vslice 10k
+rovl ovd vovl 10k
 
-xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout savwake
+xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout ext trk acq savwake
 cdout dout 0 5f
 
 * replica of the lna tail, set to its gate and drain voltages after the operating point
@@ -44,6 +50,10 @@ let incm_error_mv = (v(inp) - v(xtop.vcm_in))*1e3
 echo "incm_error_mv = $&incm_error_mv"
 let v0_v = v(env)
 echo "v0_v = $&v0_v"
+
+* mixer tail drain-source voltage over its saturation voltage
+let mixer_tail_margin_mv = (v(xtop.xmixer.tail) - @m.xtop.xmixer.xmt1.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+echo "mixer_tail_margin_mv = $&mixer_tail_margin_mv"
 
 ac lin 1 40.6k 40.6k
 let gain = db((v(xtop.vga2p) - v(xtop.vga2n))/(v(inp) - v(inn)))

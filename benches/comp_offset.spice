@@ -3,7 +3,8 @@ comparator offset bench: at the slice level, driven from the op-amp as in the ch
 
 * ramped level on the slice input, slice selected
 vsel sel 0 0
-xref vdd 0 vlevel vother sel ref refmux
+vext ext 0 {vdd}
+xref vdd 0 vlevel vother vother vother ext sel ref refmux
 
 .include benches/comp_offset.inc
 .end

@@ -2,16 +2,20 @@ abridge [clk rst dout] [dclk drst ddout] tologic
 * one threshold: between two levels the bridge reads unknown, and Icarus
 * takes 1 to x and x to 0 as two falling edges, which stepped the code twice
 .model tologic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-acal [dclk drst ddout] [dg11 dg10 dg21 dg20 dsel ddone dover] controller
-adac [dg11 dg10 dg21 dg20 dsel ddone dover] [ag11 ag10 ag21 ag20 asel cal_done overload] fromlogic
+acal [dclk drst ddout] [dg11 dg10 dg21 dg20 dsel ddone dover dtrk dacq] controller
+adac [dg11 dg10 dg21 dg20 dsel ddone dover dtrk dacq] [ag11 ag10 ag21 ag20 asel cal_done overload atrk aacq] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
 xb11 ag11 0 0 vdd vdd bg11 sky130_fd_sc_hd__buf_2
 xb10 ag10 0 0 vdd vdd bg10 sky130_fd_sc_hd__buf_2
 xb21 ag21 0 0 vdd vdd bg21 sky130_fd_sc_hd__buf_2
 xb20 ag20 0 0 vdd vdd bg20 sky130_fd_sc_hd__buf_2
 xbsel asel 0 0 vdd vdd bsel sky130_fd_sc_hd__buf_2
+xbtrk atrk 0 0 vdd vdd btrk sky130_fd_sc_hd__buf_2
+xbacq aacq 0 0 vdd vdd bacq sky130_fd_sc_hd__buf_2
 rg11 bg11 g11 1k
 rg10 bg10 g10 1k
 rg21 bg21 g21 1k
 rg20 bg20 g20 1k
 rsel bsel sel 1k
+rtrk btrk trk 1k
+racq bacq acq 1k

@@ -24,13 +24,20 @@ rg21 d21 g21 1k
 rg20 d20 g20 1k
 
 * quiet controls
+vhi hi 0 {vdd}
 vlo lo 0 0
 rsel lo sel 1k
+* bench levels, tracker idle
+rext hi ext 1k
+rtrk lo trk 1k
+racq lo acq 1k
 rclk lo clk 1k
-vslice vslice 0 0.54
-vovl vovl 0 1.44
+vslice sld 0 0.54
+vovl ovd 0 1.44
+rslice sld vslice 10k
+rovl ovd vovl 10k
 
-xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout savwake
+xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout ext trk acq savwake
 cdout dout 0 5f
 
 .control

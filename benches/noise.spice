@@ -12,12 +12,13 @@ rtank inp inn 36.3k noisy=0
 vsrc src mid dc 0 ac 1
 rsrc src inp 10meg noisy=0
 
-* tone for the pedestal estimate: a first level with the noise's mean square at
-* the mixer input, then a large one that drives env to its upper limit
-bsig mid inn v = (v(amp1)*(1 - v(step)) + v(amp2)*v(step))*sin(2*pi*40.6k*time)
-vamp1 amp1 0 0
-vamp2 amp2 0 0
-vstep step 0 pwl(0 0 6m 0 6.001m 1)
+* chain noise in transient at the density found below, then a large tone
+* that drives env to its upper limit
+.param noise_nv=32
+.include benches/noise_source.inc
+bsig mid inn v = v(amp)*v(step)*sin(2*pi*40.6k*time)
+vamp amp 0 0
+vstep step 0 pwl(0 0 12m 0 12.001m 1)
 
 * code 6 and quiet controls, through 1 kOhm
 vhi hi 0 {vdd}
@@ -27,11 +28,19 @@ rg21 hi g21 1k
 rg20 hi g20 1k
 vlo lo 0 0
 rsel lo sel 1k
+* bench levels selected; the levels block acquires the noisy silent
+* envelope until 3 ms, then tracks it slowly
+rext hi ext 1k
+rtrk hi trk 1k
+vacq acqd 0 pwl(0 {vdd} 3m {vdd} 3.001m 0)
+racq acqd acq 1k
 rclk lo clk 1k
-vslice vslice 0 0.54
-vovl vovl 0 1.44
+vslice sld 0 0.54
+vovl ovd 0 1.44
+rslice sld vslice 10k
+rovl ovd vovl 10k
 
-xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout savwake
+xtop vdd 0 inp_lna inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout ext trk acq savwake
 cdout dout 0 5f
 
 .control
@@ -61,27 +70,35 @@ let mixer_noise_ratio = mixer_noise_uv/mixer_signal_uv
 echo "mixer_noise_uv = $&mixer_noise_uv"
 echo "mixer_signal_uv = $&mixer_signal_uv"
 echo "mixer_noise_ratio = $&mixer_noise_ratio"
-let first = mixer_noise_uv*1e-6/ac1.carrier_gain*sqrt(2)/ac1.transfer
 let second = 300e-6*sqrt(2)/ac1.transfer
-set first = "$&first"
 set second = "$&second"
 
-* ngspice devices are silent in transient, so the square law's pedestal is
-* estimated with a tone of the same mean square at the mixer input
+* silent envelope with the chain's noise: pedestal over the noiseless
+* operating point, and the spread against the on-chip slice level and the
+* bench's 40 mV
 op
 let v0 = v(env)
 echo "v0_v = $&v0"
 set v0 = "$&v0"
-alter vamp1 dc = $first
-alter vamp2 dc = $second
-save env
-tran 0.5u 9m 0 0.5u
-meas tran level avg v(env) from=4m to=6m
-meas tran top avg v(env) from=8m to=9m
-let pedestal_mv = (level - $v0)*1e3
+let noise_gain = noise1.input_nv*1e-9/sqrt(4e-6)
+alter enoise gain = noise_gain
+alter vamp dc = $second
+save env xtop.vslice_int
+tran 0.5u 15m 0 0.5u
+meas tran silent_mean avg v(env) from=3m to=12m
+meas tran silent_rms rms v(env) from=3m to=12m
+meas tran slice_int find v(xtop.vslice_int) at=12m
+meas tran top avg v(env) from=14m to=15m
+let pedestal_mv = (silent_mean - $v0)*1e3
+let silent_sigma_mv = sqrt(silent_rms*silent_rms - silent_mean*silent_mean)*1e3
+let slice_sigmas = (slice_int - silent_mean)*1e3/silent_sigma_mv
+let bench_slice_sigmas = 40/silent_sigma_mv
 let env_top_v = top
-let ovl_headroom_mv = (top - $v0 - pedestal_mv*1e-3 - 0.9 - 0.02)*1e3
+let ovl_headroom_mv = (top - silent_mean - 0.9 - 0.02)*1e3
 echo "pedestal_mv = $&pedestal_mv"
+echo "silent_sigma_mv = $&silent_sigma_mv"
+echo "slice_sigmas = $&slice_sigmas"
+echo "bench_slice_sigmas = $&bench_slice_sigmas"
 echo "env_top_v = $&env_top_v"
 echo "ovl_headroom_mv = $&ovl_headroom_mv"
 .endc

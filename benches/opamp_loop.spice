@@ -22,7 +22,8 @@ iprobe 0 env dc 0 ac 0
 * load: comparator idle, clk held low
 vclk clkd 0 0
 rclk clkd clk 1k
-vslice slice 0 0.54
+vslice sld 0 0.54
+rslice sld slice 10k
 xload vdd 0 env slice clk dout comparator
 
 .control

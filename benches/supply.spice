@@ -1,10 +1,10 @@
 supply bench: start-up from a supply ramp, then the idle current with the clock running
 .include circuits/savwake.spice
 
-* supply ramps in 100 us; the bias current comes from it too
+* supply and bias current ramp in 100 us
 * the dc value serves the operating point only, the ramp the transient
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
-ibias vdd ibias 500n
+ibias vdd ibias dc 500n pwl(0 0 100u 500n)
 
 * tank across the input, no signal
 cfilm inp inn 1.14n
@@ -25,10 +25,16 @@ rg10 vdd g10 1k
 rg21 vdd g21 1k
 rg20 vdd g20 1k
 rsel 0 sel 1k
-vslice vslice 0 0.54
-vovl vovl 0 1.44
+* bench levels, tracker idle
+rext vdd ext 1k
+rtrk 0 trk 1k
+racq 0 acq 1k
+vslice sld 0 0.54
+vovl ovd 0 1.44
+rslice sld vslice 10k
+rovl ovd vovl 10k
 
-xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout savwake
+xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout ext trk acq savwake
 cdout dout 0 5f
 
 .control

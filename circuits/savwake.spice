@@ -1,5 +1,5 @@
 * savwake receiver channel
-.subckt savwake vdd vss inp inn ibias clk vslice vovl ref_sel g1_1 g1_0 g2_1 g2_0 env dout
+.subckt savwake vdd vss inp inn ibias clk vslice vovl ref_sel g1_1 g1_0 g2_1 g2_0 env dout ext_levels track acquire
 
 * bias rails and references
 xbias vdd vss ibias nb pb vcm_in vref_bb vref_bb bias
@@ -16,7 +16,8 @@ xbbfb vss mixp mixn vref_bb opp opn env bbfb
 xopamp vdd vss opp opn env nb pb opamp
 
 * decision
-xrefmux vdd vss vslice vovl ref_sel ref refmux
+xlevels vdd vss env clk acquire track nb pb vslice_int vovl_int levels
+xrefmux vdd vss vslice vovl vslice_int vovl_int ext_levels ref_sel ref refmux
 xcomparator vdd vss env ref clk dout comparator
 
 * wire loads, estimates
@@ -34,4 +35,6 @@ cwmp mixp vss 10f
 cwmn mixn vss 10f
 cwenv env vss 20f
 cwref ref vss 10f
+cwsi vslice_int vss 10f
+cwoi vovl_int vss 10f
 .ends

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, once before design work (R1 to R9) and once more later (S1 to S3). The first transistor-level channel was then reviewed from its netlists and waveforms and run at five crossings of the ranges (V1 to V7). Each finding below was taken into the design. The last column gives the result of the signoff run recorded in the README.
+The plan was reviewed twice by reading and hand calculation, once before design work (R1 to R9) and once more later (S1 to S3). The first transistor-level channel was then reviewed from its netlists and waveforms and run at five crossings of the ranges (V1 to V7). The first release was reviewed as a whole (F1 to F14), and the plan of the second release once more (W1 to W5). A finding whose fix belongs to a later part of the second release says so, and stands as not yet built. The last column gives the result of the signoff run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -126,4 +126,118 @@ The plan was reviewed twice by reading and hand calculation, once before design 
      - serious
      - Every schematic uses the fixed-width names. Their lengths were first cut by the 2% to 14% that the kit's ngspice library shows between the two models, but the combined models that signoff simulates define the fixed-width names as the generic body, so the lengths are the designed ones.
      - every row, schematic and extracted
+     - yes
+   * - F1
+     - Every transient bench trimmed its levels to a noiseless V0, while the square law turns the chain's noise into a pedestal of 20 to 70 mV on the silent envelope, more than the 40 mV slice offset. With the noise added, silent decisions read tone and every space bit was wrong.
+     - serious
+     - The ook and calibration benches carry a seeded noise source at the IC input (white, at the density that .noise finds at that corner, or 32 nV/rtHz where d_cosim prevents a .noise first, and the tank's thermal noise), and trim their levels from the noisy silent mean over 2 ms.
+     - rows main_*, calibration_*, main_phase*_errors; the noise bench prints pedestal_mv and silent_sigma_mv
+     - yes
+   * - F2
+     - A trim made once drifts with supply and temperature, because V0 follows 0.31 of vdd and the pedestal grows towards 0 C.
+     - serious
+     - The levels block tracks the silent envelope on chip and makes the slice and overload levels from it.
+     - rows main_internal_swing and main_internal_errors at every corner; ``make drift``, recorded in doc/crossings.rst
+     - yes
+   * - F3
+     - The logic bench expected a settled code of every tone case and accepted overload at code 0 without a look at the envelope, so a controller that reads every decision in STEP as overload passed.
+     - serious
+     - Each case is to state its own result; this comes with the wake-up logic.
+     - logic bench, with a planted fault that reads dout as 1 in STEP
+     - not yet built
+   * - F4
+     - The model was compared with the transistors at small signal only, and a 300 uV tone settles one code lower on the transistors than around the model.
+     - serious
+     - The carrier gain is to be extracted at the working level, and the envelope step compared too; this comes with the wake-up logic.
+     - a project row on the model's 30 uV envelope step
+     - not yet built
+   * - F5
+     - The controller never leaves HOLD, and an envelope on the overload level keeps it in STEP at code 0.
+     - serious
+     - Returns from HOLD to LISTEN and a limit on STEP at one code come with the wake-up logic.
+     - logic bench cases
+     - not yet built
+   * - F6
+     - At the specified sensitivity the mean envelope step is at or below the 40 mV slice, so no mark is decided at ff_hot.
+     - serious
+     - A decision sensitivity at the slice is to be printed beside the specified figure; this comes with the wake-up logic.
+     - model bench, figure decision_sensitivity_uv
+     - not yet built
+   * - F7
+     - OpenSTA keeps times in float32, so at a 1 ms period every slack is a multiple of 58 ps and the 5% derate falls below one step.
+     - minor
+     - Hold is to be timed with a second constraint file at a short period; this comes with the wake-up logic.
+     - row logic_hold_slack
+     - not yet built
+   * - F8
+     - Nothing checks the common centroid: rows swapped to AABB still pass DRC and LVS.
+     - serious
+     - Not taken yet: an own check of the matched groups' centroids from the extraction, with a planted layout fault, comes with the drawing of the other blocks.
+     - none yet
+     - not yet built
+   * - F9
+     - White space is 36% of the lna and 42% of the cbamp.
+     - minor
+     - Not taken yet: the cells are to be repacked when the other blocks are drawn.
+     - area of each drawn block
+     - not yet built
+   * - F10
+     - Magic adds about 0.088 fF per um2 of MIM as met4 to met3 overlap across the capacitor's own top plate, so the band-limit and Miller capacitors read 4% high after extraction.
+     - minor
+     - Budgeted, no change: the cbamp pole keeps its row at every corner on the extraction.
+     - row cbamp_pole; the extracted rows
+     - yes
+   * - F11
+     - Few comments were bare labels, files opened with summaries, and the datasheet lacked loads, min/typ/max columns, timing, an application circuit and the power-up sequence.
+     - minor
+     - The comments of every file touched are rewritten. The datasheet's missing sections come with the wake-up logic.
+     - read at review
+     - in part
+   * - F12
+     - The supply bench fed 500 nA from t = 0 while vdd ramped, and the reference levels had no source impedance.
+     - minor
+     - ibias ramps with vdd wherever the supply ramps, and the levels reach the pins through 10 kOhm in every bench.
+     - the benches
+     - yes
+   * - F13
+     - The worst noise crossing was ss at 70 C, and the mixer tail's headroom had no row.
+     - minor
+     - The crossing ss at 70 C and 1.7 V is added, and a project row holds the mixer tail's headroom.
+     - doc/crossings.rst; row mixer_tail_margin at every corner
+     - yes
+   * - F14
+     - About 1.55 uA of the 10.07 uA can be saved (op-amp second stage, ibias mirror ratio, divider, follower sinks, shared vga bias).
+     - minor
+     - The savings come with the SAR, whose current they pay for.
+     - row supply_current
+     - not yet built
+   * - W1
+     - With track dropped at the first tone decision, a continuous interferer cycles the controller through calibration and timeout while a downward droop walks the slice onto the silent mean, after which silence reads as tone for good.
+     - critical
+     - An acquire input for fast tracking after reset (and, with the wake-up logic, after recal and each return to LISTEN without a match); track is lowered only at the second tone decision; the hold may move only upward.
+     - levels block rows levels_hold_drift and levels_track_tau; logic bench cases with an interferer then silence come with the wake-up logic
+     - in part
+   * - W2
+     - A slice 30 mV above the mean leaves 16 mV after the comparator's offset, 3.4 standard deviations of the silent envelope at ss_cold.
+     - major
+     - vslice_int sits 50 to 70 mV above the tracked mean.
+     - rows levels_slice_offset and slice_noise_margin (at least 6 standard deviations) at every corner; main_internal_errors
+     - yes
+   * - W3
+     - The correlator would accept a continuous tone for a word with few zeros and silence for a word with few ones.
+     - major
+     - Legal words and the clamp of max_errors come with the correlator.
+     - logic bench cases
+     - not yet built
+   * - W4
+     - clk and sar_clk are asynchronous; a one-period wake_clr is caught only sometimes, and a synchronized clk edge pushes sar_valid late.
+     - major
+     - Asynchronous-set capture and the SAR timing come with the wake-up logic and the SAR.
+     - logic bench cases; the SAR row
+     - not yet built
+   * - W5
+     - Noise sources, internal-level runs, phases, a free-running sar_clk and a transistor packet would push CI past 30 minutes.
+     - major
+     - sar_clk is gated to conversions and the whole packet is a make target; the CI wall time is written in the README.
+     - CI wall time
      - yes

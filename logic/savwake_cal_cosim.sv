@@ -3,7 +3,7 @@
 // d_cosim lists vector bits from the left, so index 0 is the first pin of the bridge
 module savwake_cal_cosim (
     input  logic [0:2] pins_in,
-    output logic [0:6] pins_out
+    output logic [0:8] pins_out
 );
 
     savwake_cal cal (
@@ -14,7 +14,9 @@ module savwake_cal_cosim (
         .g2      (pins_out[2:3]),
         .ref_sel (pins_out[4]),
         .cal_done(pins_out[5]),
-        .overload(pins_out[6])
+        .overload(pins_out[6]),
+        .track   (pins_out[7]),
+        .acquire (pins_out[8])
     );
 
 endmodule

@@ -13,16 +13,18 @@ module savwake_cal_reset_tb;
     logic       ref_sel;
     logic       cal_done;
     logic       overload;
-    logic [6:0] unknown = '0;
+    logic       track;
+    logic       acquire;
+    logic [8:0] unknown = '0;
 
     savwake_cal dut (.*);
 
     always #HALF_PERIOD clk = ~clk;
 
-    function automatic logic [6:0] unknown_bits();
-        logic [6:0] outputs = {g1, g2, ref_sel, cal_done, overload};
-        logic [6:0] bits;
-        for (int index = 0; index < 7; index++)
+    function automatic logic [8:0] unknown_bits();
+        logic [8:0] outputs = {g1, g2, ref_sel, cal_done, overload, track, acquire};
+        logic [8:0] bits;
+        for (int index = 0; index < 9; index++)
             bits[index] = (outputs[index] === 1'bx) || (outputs[index] === 1'bz);
         return bits;
     endfunction

@@ -33,6 +33,9 @@ rg21 hi g21 1k
 rg20 hi g20 1k
 vlo lo 0 0
 rsel lo sel 1k
+rext hi ext 1k
+rtrk lo trk 1k
+racq lo acq 1k
 rclk lo clk 1k
 vslice vslice 0 0.54
 vovl vovl 0 1.44
@@ -40,7 +43,7 @@ cdout dout 0 5f
 """
 
 MODEL = """
-xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout savwake_model
+xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout ext trk acq savwake_model
 
 .control
 pre_osdi {osdi}
@@ -58,7 +61,7 @@ echo "model_gain_db = $&model_gain_db"
 """
 
 CHAIN = """
-xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout savwake
+xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout ext trk acq savwake
 
 .control
 set num_threads=1

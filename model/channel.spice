@@ -1,6 +1,6 @@
 * savwake channel from the verilog-a stage models, with the transistor comparator and refmux
 * the stage parameters are the .param names that model/params.py writes
-.subckt savwake_model vdd vss inp inn ibias clk vslice vovl ref_sel g1_1 g1_0 g2_1 g2_0 env dout
+.subckt savwake_model vdd vss inp inn ibias clk vslice vovl ref_sel g1_1 g1_0 g2_1 g2_0 env dout ext_levels track acquire
 
 * bias pin, the input diode of the nb rail
 xibias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 nf=5 l=8 ad=1.45 as=1.45 pd=12.9 ps=12.9
@@ -16,7 +16,8 @@ nmixer vga2p vga2n mixp mixn mixer_stage
 nbaseband mixp mixn env vss baseband_stage
 
 * decision
-xrefmux vdd vss vslice vovl ref_sel ref refmux
+* the model has no levels block, so the internal inputs take the pins
+xrefmux vdd vss vslice vovl vslice vovl ext_levels ref_sel ref refmux
 xcomparator vdd vss env ref clk dout comparator
 
 .model lna_stage lna gain={lna_gain} rout={lna_rout} pole={lna_pole} rin={lna_rin} cin={lna_cin}

@@ -28,7 +28,9 @@ chold hold 0 1n
 bslice vslice 0 v = v(hold) + 0.04
 bovl vovl 0 v = v(hold) + 0.9
 
-xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout savwake_model
+rext vdd ext 1k
+
+xtop vdd 0 inp inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout ext trk acq savwake_model
 cdout dout 0 5f
 
 .control

@@ -1,0 +1,4 @@
+ook bench: 8-bit pattern at 30 uV rms with the chain's noise, first bit 0.50 ms after a whole millisecond
+.param pstart=4.5m
+.include benches/ook.inc
+.end
