@@ -5,7 +5,7 @@ savwake is an always-on receiver channel for 40.6 kHz ultrasound, placed in the 
 
 The channel is a port to SKY130 at 1.8 V of the 0.6 V, 65 nm weak-inversion self-mixing receiver described in the thesis, section 3.2 (Ultrasonic Wake-up Receiver IC Design). The thesis is K. Yadav, "Ultrasound Data Communications for Ultra-low-power Wake-up in Sensor Nodes", Ph.D. dissertation, Columbia University, 2012.
 
-This release contains the analog channel and the calibration controller. The 5-bit SAR converter on the envelope and the packet correlator are not part of it.
+This release contains the analog channel with its on-chip reference levels and the calibration controller. The 5-bit SAR converter on the envelope and the packet correlator are not part of it.
 
 Block diagram
 -------------
@@ -114,8 +114,20 @@ The pins are those of the subcircuit ``savwake``. The gain settings are drawn as
      - output
      - CMOS
      - 1 when env is above the selected reference, held until the next rising edge of clk
+   * - ext_levels
+     - input
+     - CMOS
+     - 1 takes the reference levels from vslice and vovl, 0 from the levels block
+   * - track
+     - input
+     - CMOS
+     - 1 lets the levels block follow the silent envelope slowly (time constant near 0.8 s), 0 holds it
+   * - acquire
+     - input
+     - CMOS
+     - 1 makes the levels block follow quickly (time constant near 0.2 ms)
 
-The calibration controller ``savwake_cal`` has the ports clk, rst_n (active-low reset) and dout as inputs, and g1[1:0], g2[1:0], ref_sel, cal_done and overload as outputs. Its gain and select outputs drive the pins of the same names.
+The calibration controller ``savwake_cal`` has the ports clk, rst_n (active-low reset) and dout as inputs, and g1[1:0], g2[1:0], ref_sel, cal_done, overload, track and acquire as outputs. Its outputs drive the pins of the same names. acquire is high during reset and until the third falling edge of clk after its release (2 to 3 ms), and track is high from reset until calibration starts.
 
 Operating conditions
 --------------------
@@ -158,7 +170,7 @@ Operating conditions
      - on-off keying at 250 bps
      - 4 ms a bit
 
-The testbenches drive the tank from a voltage source behind 10 MOhm that floats from inn to inp, because a source returned to ground would pull the input common mode down through that resistor. Digital inputs reach the pins through 1 kOhm with 10 ns edges. V0 is found in a run without signal at the same corner and mismatch seed, and the two reference levels are set from it. This stands for a trim of a later release.
+The testbenches drive the tank from a voltage source behind 10 MOhm that floats from inn to inp, because a source returned to ground would pull the input common mode down through that resistor. Digital inputs reach the pins through 1 kOhm with 10 ns edges. The ook and calibration testbenches find the silent envelope's mean with the chain's noise at the same corner and mismatch seed, and set the two reference levels 40 mV and 0.9 V above it, as the specification's stand-in for a trim. The levels block makes the same levels on chip when ext_levels is low.
 
 Sign-off runs three corners of process, supply and temperature, with the kit's resistor and capacitor corners moved against the transistors.
 
@@ -193,6 +205,18 @@ Operation
 The tank resonates with the film capacitance at the carrier and presents its voltage to the lna gates. The carrier band (lna, cbamp, vga1 and vga2) has about 62 dB of gain at code 6 and tt. Its noise bandwidth is limited by the cbamp pole, to keep the integrated noise at the mixer input well below the signal there, because the square law would turn that noise into a pedestal on the envelope.
 
 The mixer's differential output current is its conversion gain a2 times the mean square of its input, and bbfb turns it into env with a transimpedance near 8.2 MOhm. Every dB of carrier gain is therefore two dB of envelope. A mark raises env above V0 and a space lets it fall back. The second pole near 10 kHz at the mixer output keeps the 81.2 kHz ripple on env small. A bit is decided by the majority of the three comparator decisions in its last three quarters.
+
+Reference levels
+~~~~~~~~~~~~~~~~
+
+The levels block makes the slice and overload levels on chip, from the envelope itself. A follower with a 1 pF output node drives a 20 pF MIM hold capacitor. While acquire is high, a transmission switch joins the two, and the follower's transconductance against that load gives a time constant near 0.2 ms. While only track is high, a 20 fF capacitor clocked by clk carries about a thousandth of the difference each period, a time constant of 0.74 to 0.85 s, so that the two tone decisions that start a calibration move the level by about 3 mV. With both low the level is held. Only p+ diffusion in wells at vdd touches the hold node, so junction leakage can only raise the held level, which makes the channel less sensitive but never deaf. A buffer drives a res_high_po divider from the held level up to vdd, whose taps give vslice_int at 0.050 and vovl_int at 0.69 of vdd less the level. A ratio keeps the slice offset free of the resistor corner. The block draws about 76 nA at tt.
+
+The on-chip slice sits 57 to 63 mV above the silent envelope's mean over the corners, which covers at least six standard deviations of the noisy silent envelope (8 mV at ss_cold), while the bench's 40 mV covers 4.9. The overload level sits at least 0.6 V above the slice and at least 0.1 V below the op-amp's upper limit. ext_levels selects between these levels and the pins in refmux, ahead of ref_sel.
+
+Noise in the transient testbenches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice devices are silent in transient, but the square law turns the chain's own noise into a pedestal of 20 to 70 mV on the silent envelope and a spread of a few millivolts around it. The ook and calibration testbenches therefore carry a seeded noise source at the IC input: a voltage in series with the lna input, white at the input-referred density that .noise gives at that corner (32 nV/rtHz in the calibration testbenches, which run d_cosim and so cannot run .noise first), and the tank resistance's thermal noise as a current across the tank. Each is a Gaussian sequence held for 2 us and smoothed by a 0.5 MHz pole. This noise is an estimate sized from .noise. The testbenches trim their levels from the noisy silent envelope's mean over 2 ms, as a trim on silicon would, and the noise bench reports the pedestal and the spread.
 
 Gain codes
 ~~~~~~~~~~

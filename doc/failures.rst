@@ -161,3 +161,27 @@ Model compresses before the transistors
 
 Every falling clock edge stepped the controller twice
    Around the model the controller left LISTEN after one tone decision and skipped SETTLE, so the code fell by one each clock period instead of every second one. The adc bridge had two thresholds, 0.3 and 0.7 of the supply, and reads unknown between them; Icarus takes 1 to x and x to 0 as two falling edges. The transistor calibration benches share the same bridges (benches/controller.inc), so their earlier settle times were too short as well: cal_300uv settled in 5.8 ms in the sign-off run of 8c12891 and settles in 10.8 ms, at the same code 1, in that of bb67710. The bridge now has one threshold at half the supply, and tests/test_controller_bridge.py drives the bridges with a stepped comparator output and checks one state change a falling edge.
+
+Levels
+------
+
+Follower offset of 8 to 16 mV
+   With an nfet_01v8_lvt input pair, the levels block's input follower was 8 to 16 mV off env (levels bench). In weak inversion the lvt nfet's current depends on its drain voltage (4.26 against 3.54 nA at 1.43 and 0.57 V of drain, l=8), and a longer device barely helped. The follower is now a pfet_01v8_lvt pair on an nfet mirror, whose drains sit within about 0.15 V of each other, and its offset is -0.5 to -3 mV.
+
+Hold drift set by the simulator's gmin
+   ngspice's default gmin puts about 1.2 pA across every junction, about 100 times the kit's own leakage of a minimum lvt pfet drain at ff_hot (13 fA), so it dominated the hold drift. The levels bench sets gmin to 1e-15.
+
+Tone leaked into the hold node at ff_hot
+   With l=0.35 lvt switches, 2 ms of a 1.1 V tone moved the held level by 85 mV at ff_hot (levels bench). The sample node sat at 1.7 V, and the off transfer switch, with only 0.2 to 0.3 V of reverse gate drive, passed about 1 nA into the hold node. An nfet sampling switch clipped the tone (2.5 mV) but its charge injection made the track drift by -24 mV/s at ff_hot, and an lvt dummy cancelled that only in part and unevenly over corners. Two equal lvt pfet switches of l=4 now give 2.2 to 3.3 mV of tone shift and 0.13 to 2.6 mV/s of drift, upward.
+
+Bench too slow
+   The op-amp limit sweep of the levels bench, 10 uV steps over 60 mV, took more than 10 minutes. The 60 dB points lie within 0.15 mV, so the sweep now covers 0.8 mV in 4 uV steps (about 20 s), within 1 mV of the opamp bench's figure.
+
+Noise in the transient benches
+------------------------------
+
+Silent envelope spread larger than planned
+   With the chain's noise in transient, the silent envelope's standard deviation is 5.5, 8.0 and 2.6 mV at tt, ss_cold and ff_hot (noise bench, 9 ms of silence), where the plan expected about 3 and 5 mV. The noise at the mixer input spans about 3 to 100 kHz with its peak near 18 kHz, so its bandwidth is wider than the carrier band's pole alone suggests. The bench's 40 mV slice is then only 4.9 standard deviations at ss_cold. The on-chip slice is 57 to 63 mV above the mean, with its offset a fixed fraction of vdd less the level, and holds 7 standard deviations at ss_cold (row slice_noise_margin).
+
+Noise triples the transient's run time
+   The ook deck took about 8 minutes at tt instead of about 3, and the calibration decks 13 to 16 minutes instead of 4.5 to 5.5 (one ngspice thread each, machine shared). The noise reaches every node of the chain up to its 0.5 MHz smoothing pole, and the time step falls to about 0.19 us on average against the 0.5 us limit. A looser truncation tolerance (trtol 30 against 7) saved 30% and moved the silent mean and spread by less than 1% at ss_cold, but was not taken, so that the tone's accuracy in the locked rows is unchanged.
