@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,7 @@ NAMES = ["env", "clk", "dout", "vslice", "vovl", "cal_done", "overload", *GAIN_P
 # g1 and g2 of each code; vga1 takes the lower three steps
 TABLE = {(0, 0): 0, (1, 0): 1, (2, 0): 2, (3, 0): 3, (3, 1): 4, (3, 2): 5, (3, 3): 6}
 SETTLE_LIMIT = 16e-3
+CASE_JOBS = 4
 HOLD = 2e-3
 
 # case: what must hold, and when the tone starts
@@ -146,14 +148,21 @@ def main(argv=None):
         print(f"logic bench: parameter extraction: {error}", file=sys.stderr)
         return 1
 
-    failed = []
-    for name in args.cases:
+    def attempt(name):
         try:
-            summary = run_case(name, out / name, header, netlist, out / "params/params.spice")
-            print(f"case {name}: {summary}")
+            return name, run_case(name, out / name, header, netlist, out / "params/params.spice"), None
         except CaseFailure as error:
-            failed.append(name)
-            print(f"case {name} failed: {error}")
+            return name, None, error
+
+    # each case is one single-threaded ngspice run in its own folder
+    failed = []
+    with ThreadPoolExecutor(max_workers=CASE_JOBS) as pool:
+        for name, summary, error in pool.map(attempt, args.cases):
+            if error is None:
+                print(f"case {name}: {summary}")
+            else:
+                failed.append(name)
+                print(f"case {name} failed: {error}")
     print(f"failures = {len(failed)}")
     return 0
 
