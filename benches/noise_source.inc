@@ -13,8 +13,3 @@ intank 0 ntank dc 0 trrandom(2 2u 0 1 0)
 rntank ntank 0 1 noisy=0
 cntank ntank 0 0.3u
 btank inn inp i = v(ntank)*sqrt(4*1.380649e-23*(temper + 273.15)/36.3k/4u)
-
-* the noise reaches every node up to 0.5 MHz, and the default truncation
-* tolerance then cuts the time step to about 0.19 us. trtol 30 gives the same
-* silent mean and spread within 1% at a third less run time.
-.option trtol=30

@@ -184,4 +184,4 @@ Silent envelope spread larger than planned
    With the chain's noise in transient, the silent envelope's standard deviation is 5.5, 8.0 and 2.6 mV at tt, ss_cold and ff_hot (noise bench, 9 ms of silence), where the plan expected about 3 and 5 mV. The noise at the mixer input spans about 3 to 100 kHz with its peak near 18 kHz, so its bandwidth is wider than the carrier band's pole alone suggests. The bench's 40 mV slice is then only 4.9 standard deviations at ss_cold. The on-chip slice is 57 to 63 mV above the mean, with its offset a fixed fraction of vdd less the level, and holds 7 standard deviations at ss_cold (row slice_noise_margin).
 
 Noise triples the transient's run time
-   The ook deck took about 9.5 minutes at tt instead of about 3, and the calibration decks 15 to 18 minutes instead of 4.5 to 5.5 (sign-off run of 909f9d0, one ngspice thread each), which took CI to 34 minutes. The noise reaches every node of the chain up to its 0.5 MHz smoothing pole, and the default truncation tolerance cut the time step to about 0.19 us on average against the 0.5 us limit. The decks that carry the noise now set trtol to 30: at ss_cold the silent mean and spread moved by less than 1% (noise bench, 14 ms), and at tt the ook swing moved from 587.2 to 582.3 mV with the same ripple and no errors, at 29% fewer time points.
+   The ook deck took about 9.5 minutes at tt instead of about 3, and the calibration decks 15 to 18 minutes instead of 4.5 to 5.5 (sign-off run of 909f9d0, one ngspice thread each), which took CI to 34 minutes. The noise reaches every node of the chain up to its 0.5 MHz smoothing pole, and the default truncation tolerance cuts the time step to about 0.19 us on average against the 0.5 us limit. A looser tolerance (trtol 30 against 7) gave 29% fewer time points with the same silent mean and spread within 1% (noise bench, ss_cold) and the same ook and calibration figures at tt, but at the crossing ff_hot_high_rc the comparator then decided one sample wrongly with 0.7 V of overdrive (ook bench, the latch's race resolved on the reference side), so it was not kept. The long transient rows now come first among the project's rows, because signoff starts rows in the order given, and the logic bench runs its cases four at a time.
