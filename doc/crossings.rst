@@ -3,7 +3,7 @@ Crossings
 
 The corners of the sign-off sit at the two ends of process, supply, temperature and passives together. The crossings below put those ranges against each other, and each block bench and row bench runs once at each of them. They run with ``make crossings``, outside CI, from ``signoff/crossings/crossings.toml``, which holds the rows of the specification and the project's block rows with the same limits.
 
-The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and cbamp extracted from their layout and the other blocks on their schematic. The configuration is of the analog kind, so signoff also reports every undrawn block as "no layout yet". That report is expected here and is the only failure of the run. Every row is met at every crossing.
+The figures come from the run of commit fece6c2 on 2026-12-23, with the lna and cbamp extracted from their layout and the other blocks on their schematic, and the chain's noise in the transient benches. That commit set the truncation tolerance of the noisy decks to 30, which was later taken back (see doc/failures.rst, "Noise triples the transient's run time"), so the transient figures below come from that looser tolerance. The levels rows were run apart from the rest, on the same commit with the crossings' levels rows added (``signoff sim signoff/crossings/crossings.toml levels``). The configuration is of the analog kind, so signoff also reports every undrawn block as "no layout yet". That report is expected here. Two figures miss their rows, as the last section describes.
 
 .. list-table::
    :header-rows: 1
@@ -38,6 +38,11 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - 1.8 V
      - 70 C
      - typical
+   * - ss_70c_1v7
+     - ss
+     - 1.7 V
+     - 70 C
+     - typical
    * - ff_0c_1v9
      - ff
      - 1.9 V
@@ -54,31 +59,35 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - ss_cold_low_rc
      - ff_hot_high_rc
      - ss_70c_1v8
+     - ss_70c_1v7
      - ff_0c_1v9
    * - carrier_gain
      - at least 50 dB
-     - 62.6
+     - 62.7
      - 58.4
      - 60.2
      - 63.3
      - 58.8
-     - 66.4
+     - 58.5
+     - 66.5
    * - gain_range
      - at least 24 dB
+     - 26.1
+     - 26.6
      - 26.2
-     - 26.5
-     - 26.2
-     - 26.8
+     - 26.7
      - 26.3
-     - 27.4
+     - 26.2
+     - 27.3
    * - gain_monotonic
      - at least 0.1 dB
-     - 3.99
      - 3.98
-     - 3.95
-     - 3.97
+     - 4.03
      - 3.99
-     - 4.16
+     - 4
+     - 3.96
+     - 3.99
+     - 4.08
    * - input_noise
      - at most 32 nV/rtHz
      - 23.7
@@ -86,20 +95,23 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - 24.2
      - 28
      - 30.3
+     - 30.3
      - 22.1
    * - main_swing
      - at least 80 mV
-     - 657
+     - 610
+     - 162
+     - 295
+     - 711
+     - 190
      - 175
-     - 318
-     - 768
-     - 206
-     - 1313
+     - 1206
    * - main_errors
      - at most 0
      - 0
      - 0
      - 0
+     - 1 (missed)
      - 0
      - 0
      - 0
@@ -110,6 +122,7 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - 63.8
      - 72
      - 67.5
+     - 67.7
      - 68.3
    * - reference_buffer_phase_margin
      - at least 55 deg
@@ -118,7 +131,44 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - 72.4
      - 74.1
      - 73.9
+     - 74
      - 72.3
+   * - main_internal_swing
+     - at least 80 mV
+     - 617
+     - 166
+     - 301
+     - 715
+     - 194
+     - 179
+     - 1209
+   * - main_internal_errors
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - slice_noise_margin
+     - at least 6 sigma
+     - 11
+     - 26.7
+     - 19.4
+     - 9.6
+     - 25.6
+     - 26.2
+     - 5.07 (missed)
+   * - mixer_tail_margin
+     - at least 0 mV
+     - 109
+     - 102
+     - 81.3
+     - 173
+     - 103
+     - 101
+     - 149
    * - lna_tail_margin
      - at least 0 mV
      - 205
@@ -126,6 +176,7 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - 164
      - 317
      - 205
+     - 203
      - 273
    * - mixer_noise_ratio
      - at most 0.4
@@ -134,21 +185,24 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - 0.274
      - 0.297
      - 0.331
+     - 0.333
      - 0.24
    * - overload_headroom
      - at least 0 mV
-     - 210
+     - 216
+     - 239
      - 236
-     - 232
-     - 323
-     - 301
-     - 280
+     - 331
+     - 304
+     - 237
+     - 295
    * - bias_unit
-     - at least 90, at most 110 nA
+     - 90 to 110 nA
      - 96
      - 107
      - 96
      - 107
+     - 96.6
      - 96.6
      - 107
    * - lna_gain
@@ -158,6 +212,7 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - 20.1
      - 22
      - 20.1
+     - 20
      - 22.4
    * - cbamp_gain
      - at least 13 dB
@@ -166,13 +221,15 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - 13.9
      - 15.7
      - 13.8
+     - 13.7
      - 16.4
    * - cbamp_pole
-     - at least 100, at most 200 kHz
+     - 100 to 200 kHz
      - 139
      - 173
      - 182
      - 105
+     - 135
      - 135
      - 138
    * - vga_range
@@ -182,6 +239,7 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - 13.1
      - 13.6
      - 13.3
+     - 13.2
      - 13.8
    * - vga_highpass
      - at most 8 kHz
@@ -190,6 +248,7 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - 3.79
      - 1.31
      - 1.31
+     - 1.32
      - 2.17
    * - mixer_a2
      - at least 30 uA/V2
@@ -197,6 +256,7 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - 37.2
      - 55.3
      - 41.1
+     - 39.1
      - 39.1
      - 58.9
    * - opamp_gain
@@ -206,13 +266,15 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - 85
      - 82.1
      - 85.2
+     - 84.7
      - 85.2
    * - bbfb_pole
-     - at least 350, at most 1400 Hz
+     - 350 to 1400 Hz
      - 730
      - 869
      - 964
      - 517
+     - 703
      - 703
      - 683
    * - comparator_decision
@@ -222,15 +284,78 @@ The figures come from the run of commit de61bb7 on 2026-12-22, with the lna and 
      - 0.058
      - 0.043
      - 0.052
+     - 0.052
      - 0.036
    * - refmux_settle
      - at most 50 us
-     - 0.164
-     - 0.112
-     - 0.13
-     - 0.149
-     - 0.172
-     - 0.144
+     - 0.316
+     - 0.185
+     - 0.234
+     - 0.263
+     - 0.262
+     - 0.275
+     - 0.238
+   * - levels_slice_offset
+     - 50 to 70 mV
+     - 57.7
+     - 56.8
+     - 57.8
+     - 62.9
+     - 60.4
+     - 57.1
+     - 63.9
+   * - levels_ovl_gap
+     - at least 600 mV
+     - 731
+     - 732
+     - 731
+     - 820
+     - 776
+     - 731
+     - 820
+   * - levels_ovl_top
+     - at least 100 mV
+     - 260
+     - 232
+     - 260
+     - 275
+     - 269
+     - 247
+     - 300
+   * - levels_acquire
+     - 0.1 to 0.4 ms
+     - 0.233
+     - 0.207
+     - 0.207
+     - 0.26
+     - 0.233
+     - 0.234
+     - 0.216
+   * - levels_track_tau
+     - at least 0.5 s
+     - 0.884
+     - 0.749
+     - 0.913
+     - 0.726
+     - 0.829
+     - 0.835
+     - 0.783
+   * - levels_hold_drift
+     - 0 to 5 mV
+     - 0.0421
+     - 1.46
+     - 0.0473
+     - 1.16
+     - 1.3
+     - 1.29
+     - 0.0471
+
+Cases not met
+-------------
+
+At ff_0c_1v9 (ff, 0 C, 1.9 V) the carrier gain is 66.4 dB, the highest of every crossing, and the noisy silent envelope sits 98 mV above V0 with a standard deviation of 12.5 mV (noise bench). The on-chip slice, 63.6 mV above the mean, is then 5.07 standard deviations, under the 6 of the slice_noise_margin row, and the bench's 40 mV slice is 3.2. The slice offset is a fixed fraction of vdd less the level, so it does not grow with the gain. This case is open: the spread would fall with a narrower noise band ahead of the mixer or a lower envelope bandwidth, or the slice offset could follow the gain.
+
+At ff_hot_high_rc (ff, 70 C, 1.9 V, high res and cap) the ook bench decided one sample of the sixth bit wrongly, with env at 1.39 V against a slice of 0.69 V, so bit 5 read as a space (main_errors 1). The comparator's latch resolved on the reference side. The same comparator decides every sample of a 1.3 to 1.6 V ramp against 0.69 V correctly at that crossing on its own, and the noiseless run of commit de61bb7 had no error there, so the looser tolerance is suspected.
 
 Case kept as a row
 ------------------

@@ -30,65 +30,81 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit bb67710 (2026-12-22), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists only the SAR and the packet correlator, which the specification leaves to a later release. The CI run of commit 8e521fe, after the review that moved the calibration decks' tank and tone into one file, gave the same figures and cases to the printed digits, in 813 s.
+The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 15420db (2026-12-23), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists only the SAR and the packet correlator, which the specification leaves to a later release.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
-|---|---|---|---|---|---|---|
-| carrier_gain | at least 50 dB | 62.6 | 64.6 | 59.1 | extracted core | met |
-| gain_range | at least 24 dB | 26.3 | 26.1 | 27.0 | extracted core | met |
-| gain_monotonic (smallest step) | at least 0.1 dB | 3.91 | 3.96 | 4.02 | extracted core | met |
-| input_noise | at most 32 nV/rtHz | 25.3 | 23.4 | 29.0 | extracted core | met |
-| main_tt_swing | at least 80 mV | 628.5 | | | extracted core | met |
-| main_tt_errors | 0 bits | 0 | | | extracted core | met |
-| main_swing | at least 80 mV | 628.5 | 1124.4 | 205.8 | extracted core | met |
-| main_errors | 0 bits | 0 | 0 | 0 | extracted core | met |
-| comparator_offset (3 sigma, 30 samples) | within 20 mV | -6.6 to 9.6 | | | schematic | met |
-| opamp_phase_margin | at least 55 deg | 67.8 | 72.7 | 63.1 | schematic | met |
-| reference_buffer_phase_margin | at least 55 deg | 73.1 | 73.1 | 73.4 | schematic | met |
-| startup | at most 2 ms | 0.61 | 1.15 | 0.58 | schematic | met |
-| calibration_30uv_settle | at most 16 ms | 0.0 | | | extracted core | met |
-| calibration_30uv_window | at least 0 mV | 274.7 | | | extracted core | met |
-| calibration_300uv_settle | at most 16 ms | 10.8 | | | extracted core | met |
-| calibration_300uv_window | at least 0 mV | 391.0 | | | extracted core | met |
-| supply_current | at most 11 uA | 10.1 | | | schematic | met |
-| model_agreement | at most 1 dB | 0.059 | 0.038 | 0.019 | model against the extracted core | met |
-| sensitivity (stretch) | at most 19 uV rms | 7.57 | 6.52 | 9.29 | model and .noise, an estimate | met |
-| logic_bench | 0 failed cases | 0 | | | model, transistor comparator, controller in d_cosim | met |
-| logic_reset | 0 unknown outputs | 0 | | | Icarus | met |
-| logic_setup_slack | at least 0 ns | 449996.6 | | | OpenROAD flow, slow and fast corners, 5% derate | met |
-| logic_hold_slack | at least 0 ns | 0.233 | | | OpenROAD flow, slow and fast corners, 5% derate | met |
-| logic_route | 0 violations | 0 | | | OpenROAD flow | met |
+The ook, calibration and noise benches carry the chain's own noise in transient, as a seeded source at the IC input sized from .noise (the calibration benches use the specification's 32 nV/rtHz, because d_cosim runs once a deck), and trim their levels from the noisy silent envelope. That noise is an estimate, since ngspice devices are silent in transient. The main_internal rows run the same pattern from a supply ramp with the on-chip levels of the levels block and no level from the bench.
 
-The 30 uV tone settles in 0 ms because code 6 already holds its envelope between the two levels. The 300 uV tone steps the code from 6 to 1, one step every two clock periods. All ten cases of the logic bench hold around the model (the datasheet lists them); tones of 1 mV and 3 mV end with overload at code 0 after 13 ms. The logic slack figures are the worse of the slow and fast corners, with outputs launched on the falling edge of the 1 kHz clock. The supply bench, the loop benches and the comparator benches contain no lna or cbamp, so their figures are schematic only.
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| carrier_gain | at least 50 dB | 62.64 | 64.54 | 59.11 | met |
+| gain_range | at least 24 dB | 26.29 | 26.14 | 26.96 | met |
+| gain_monotonic | at least 0.1 dB | 3.92 | 3.962 | 3.992 | met |
+| input_noise | at most 32 nV/rtHz | 25.32 | 23.38 | 29.04 | met |
+| main_tt_swing | at least 80 mV | 587.2 |  |  | met |
+| main_tt_errors | at most 0 | 0 |  |  | met |
+| main_swing | at least 80 mV | 587.2 | 1040.7 | 191.7 | met |
+| main_errors | at most 0 | 0 | 0 | 0 | met |
+| comparator_offset (30 samples) | -20 to 20 mV | -8.99 to 9.156 |  |  | met |
+| opamp_phase_margin | at least 55 deg | 67.85 | 72.72 | 63.09 | met |
+| reference_buffer_phase_margin | at least 55 deg | 73.07 | 73.14 | 73.41 | met |
+| startup | at most 2 ms | 0.515 | 0.709 | 0.511 | met |
+| calibration_30uv_settle | at most 16 ms | 0 |  |  | met |
+| calibration_30uv_window | at least 0 mV | 284.1 |  |  | met |
+| calibration_300uv_settle | at most 16 ms | 10.8 |  |  | met |
+| calibration_300uv_window | at least 0 mV | 325.6 |  |  | met |
+| supply_current | at most 11 uA | 10.17 |  |  | met |
+| model_agreement | at most 1 dB | 0.0195 | 0.0394 | 0.0166 | met |
+| sensitivity (stretch) | at most 19 uV rms | 7.567 | 6.524 | 9.288 | met |
+| logic_bench | at most 0 | 0 |  |  | met |
+| logic_reset | at most 0 | 0 |  |  | met |
+| logic_setup_slack | at least 0 ns | 449997.0 |  |  | met |
+| logic_hold_slack | at least 0 ns | 0.2328 |  |  | met |
+| logic_route | at most 0 | 0 |  |  | met |
+
+The 30 uV tone settles in 0 ms because code 6 already holds its envelope between the two levels. The 300 uV tone steps the code from 6 to 1, one step every two clock periods. The logic slack figures are the worse of the slow and fast corners, with outputs launched on the falling edge of the 1 kHz clock. The supply bench, the loop benches and the comparator benches contain no lna or cbamp, so their figures are schematic only. The comparator offset rows give the mean less and plus three sigma.
 
 The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| mixer_noise_ratio | at most 0.4 | 0.276 | 0.247 | 0.326 | met |
-| overload_headroom | at least 0 mV | 274.5 | 179.3 | 369.4 | met |
+| main_swing_mismatch (3 samples) | at least 80 mV | 478.7 to 616.5 |  |  | met |
+| main_errors_mismatch (3 samples) | at most 0 | 0 |  |  | met |
+| main_internal_swing | at least 80 mV | 594.7 | 1042.8 | 197.0 | met |
+| main_internal_errors | at most 0 | 0 | 0 | 0 | met |
+| main_phase25_errors | at most 0 | 0 |  |  | met |
+| main_phase50_errors | at most 0 | 0 |  |  | met |
+| main_phase75_errors | at most 0 | 0 |  |  | met |
+| mixer_noise_ratio | at most 0.4 | 0.2768 | 0.2469 | 0.3263 | met |
+| overload_headroom | at least 0 mV | 280.6 | 188.2 | 372.7 | met |
+| slice_noise_margin | at least 6 sigma | 11.18 | 7.247 | 25.47 | met |
+| mixer_tail_margin | at least 0 mV | 124.5 | 133.9 | 104.2 | met |
 | lna_tail_margin | at least 0 mV | 235.8 | 244.3 | 215.8 | met |
-| lna_input_bias | within 20 mV | 0.0 | 0.0 | 0.0 | met |
-| envelope_ripple | at most 5 mV | 1.13 | 1.17 | 0.59 | met |
-| main_swing_mismatch (3 samples, tt) | at least 80 mV | 499 to 670 | | | met |
-| main_errors_mismatch (3 samples, tt) | 0 bits | 0 | | | met |
-| mismatch_carrier_gain (30 samples) | at least 55.0 dB | 61.5 to 63.5 | | 58.1 to 60.0 | met |
-| mismatch_v0 (30 samples) | 0.45 to 0.70 V | 0.510 to 0.601 | 0.474 to 0.575 | 0.549 to 0.628 | met |
-| comparator_offset_corners (3 sigma, 10 samples) | within 20 mV | | -8.3 to 8.0 | -10.3 to 14.0 | met |
-| comparator_offset_overload (3 sigma, 10 samples) | within 20 mV | -16.7 to 0.4 | | | met |
-| bias_unit | 90 to 110 nA | 101.5 | 96.0 | 106.6 | met |
-| lna_gain | at least 18 dB | 21.3 | 22.3 | 19.7 | met |
-| cbamp_gain | at least 13 dB | 15.1 | 15.8 | 13.8 | met |
-| cbamp_pole | 100 to 200 kHz | 137.0 | 110.7 | 173.2 | met |
-| vga_range | at least 12.5 dB | 13.3 | 13.1 | 13.7 | met |
-| vga_highpass | at most 8 kHz | 1.98 | 3.04 | 1.64 | met |
-| mixer_a2 | at least 30 uA/V2 | 49.9 | 60.7 | 37.3 | met |
-| opamp_gain | at least 60 dB | 85.2 | 85.0 | 82.1 | met |
-| bbfb_pole | 350 to 1400 Hz | 697 | 574 | 869 | met |
+| lna_input_bias | -20 to 20 mV | 0 | 0 | 0 | met |
+| envelope_ripple | at most 5 mV | 3.265 | 2.372 | 1.893 | met |
+| mismatch_carrier_gain (30 samples) | at least 55 dB | 61.59 to 63.49 |  | 58.05 to 59.98 | met |
+| mismatch_v0 (30 samples) | 0.45 to 0.7 V | 0.5104 to 0.6005 | 0.4737 to 0.5749 | 0.5486 to 0.6277 | met |
+| comparator_offset_corners (10 samples) | -20 to 20 mV |  | -7.722 to 10.02 | -11.25 to 10.95 | met |
+| comparator_offset_overload (10 samples) | -20 to 20 mV | -17.83 to 2.432 |  |  | met |
+| bias_unit | 90 to 110.0 nA | 101.5 | 95.97 | 106.6 | met |
+| lna_gain | at least 18 dB | 21.32 | 22.35 | 19.74 | met |
+| cbamp_gain | at least 13 dB | 15.13 | 15.83 | 13.8 | met |
+| cbamp_pole | 100.0 to 200.0 kHz | 137.0 | 110.7 | 173.2 | met |
+| vga_range | at least 12.5 dB | 13.28 | 13.08 | 13.7 | met |
+| vga_highpass | at most 8 kHz | 1.984 | 3.041 | 1.641 | met |
+| mixer_a2 | at least 30 uA/V2 | 49.88 | 60.74 | 37.28 | met |
+| opamp_gain | at least 60 dB | 85.17 | 84.99 | 82.08 | met |
+| bbfb_pole | 350.0 to 1400.0 Hz | 697.3 | 573.9 | 869.0 | met |
 | comparator_decision | at most 1 us | 0.043 | 0.058 | 0.043 | met |
-| refmux_settle | at most 50 us | 0.16 | 0.21 | 0.10 | met |
+| refmux_settle | at most 50 us | 0.2458 | 0.3454 | 0.1714 | met |
+| levels_slice_offset | 50 to 70 mV | 60.57 | 57.6 | 63.17 | met |
+| levels_ovl_gap | at least 600.0 mV | 775.5 | 731.1 | 820.3 | met |
+| levels_ovl_top | at least 100.0 mV | 275.5 | 260.4 | 275.0 | met |
+| levels_acquire | 0.1 to 0.4 ms | 0.2213 | 0.2604 | 0.2068 | met |
+| levels_track_tau | at least 0.5 s | 0.8181 | 0.8544 | 0.7379 | met |
+| levels_hold_drift | 0 to 5 mV | 0.0549 | 0.0377 | 1.463 | met |
+| levels_current | at most 0.2 uA | 0.07593 |  |  | met |
 
-The ss_cold ripple is read from an envelope near the op-amp's upper limit, where the ripple is compressed, so it says little about the filter.
+slice_noise_margin is the on-chip slice's height above the noisy silent mean in standard deviations of the silent envelope (5.5, 8.0 and 2.6 mV at tt, ss_cold and ff_hot in this run's noise bench). The bench's 40 mV slice gives 7.2, 4.9 and 15.4 of them. The ss_cold ripple is read from an envelope near the op-amp's upper limit, where the ripple is compressed, so it says little about the filter.
 
 ### Drawn core
 
@@ -110,7 +126,7 @@ The extracted core gains about 1 dB at ff_hot and loses 0.9 nV/rtHz of noise the
 
 ### Run time
 
-CI took 882 s in all on eight cores (commit bb67710), of which 570 s were the channel's rows and 287 s its three planted faults, each run in a copy of the project. In an earlier full run, with the machine shared with three other jobs, the ook deck took about 180 s at each corner, cal_30uv 264 s and cal_300uv 330 s, as wall times of one ngspice thread read from the run folders' file times.
+CI took 1854 s in all on eight cores (commit 15420db), 54 s over the 30 minutes that CI aims at: 1674 s for the channel's rows and 131 s for its four planted faults, each run in a copy of the project. The noise in the transient benches took each ook deck to about 9.5 minutes of one ngspice thread and the calibration decks to 16.5 and 18.5 minutes (run folders' file times), because the noise cuts the time step to about 0.19 us; doc/failures.rst gives the looser tolerance that was tried and dropped. The rows' runs add up to about 12,500 s of CPU, so the channel's rows are bound by CPU on eight cores.
 
 ## Use
 
