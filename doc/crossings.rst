@@ -3,7 +3,7 @@ Crossings
 
 The corners of the sign-off sit at the two ends of process, supply, temperature and passives together. The crossings below put those ranges against each other, and each block bench and row bench runs once at each of them. They run with ``make crossings``, outside CI, from ``signoff/crossings/crossings.toml``, which holds the rows of the specification and the project's block rows with the same limits.
 
-The figures come from the run of commit fece6c2 on 2026-12-23, with the lna and cbamp extracted from their layout and the other blocks on their schematic, and the chain's noise in the transient benches. That commit set the truncation tolerance of the noisy decks to 30, which was later taken back (see doc/failures.rst, "Noise triples the transient's run time"), so the transient figures below come from that looser tolerance. The levels rows were run apart from the rest, on the same commit with the crossings' levels rows added (``signoff sim signoff/crossings/crossings.toml levels``). The configuration is of the analog kind, so signoff also reports every undrawn block as "no layout yet". That report is expected here. Two figures miss their rows, as the last section describes.
+The figures come from the run of commit fece6c2 on 2026-12-23, with the lna and cbamp extracted from their layout and the other blocks on their schematic, and the chain's noise in the transient benches. That commit set the truncation tolerance of the noisy decks to 30, which was later taken back (see doc/failures.rst, "Noise triples the transient's run time"), so the transient figures below come from that looser tolerance. The levels rows were run apart from the rest, on the same commit with the crossings' levels rows added (``signoff sim signoff/crossings/crossings.toml levels``). The configuration is of the analog kind, so signoff also reports every undrawn block as "no layout yet". That report is expected here. Two figures miss their rows in that run, as the last section describes; one of them came from the looser tolerance and is met again with the default.
 
 .. list-table::
    :header-rows: 1
@@ -355,7 +355,67 @@ Cases not met
 
 At ff_0c_1v9 (ff, 0 C, 1.9 V) the carrier gain is 66.4 dB, the highest of every crossing, and the noisy silent envelope sits 98 mV above V0 with a standard deviation of 12.5 mV (noise bench). The on-chip slice, 63.6 mV above the mean, is then 5.07 standard deviations, under the 6 of the slice_noise_margin row, and the bench's 40 mV slice is 3.2. The slice offset is a fixed fraction of vdd less the level, so it does not grow with the gain. This case is open: the spread would fall with a narrower noise band ahead of the mixer or a lower envelope bandwidth, or the slice offset could follow the gain.
 
-At ff_hot_high_rc (ff, 70 C, 1.9 V, high res and cap) the ook bench decided one sample of the sixth bit wrongly, with env at 1.39 V against a slice of 0.69 V, so bit 5 read as a space (main_errors 1). The comparator's latch resolved on the reference side. The same comparator decides every sample of a 1.3 to 1.6 V ramp against 0.69 V correctly at that crossing on its own, and the noiseless run of commit de61bb7 had no error there, so the looser tolerance is suspected.
+At ff_hot_high_rc (ff, 70 C, 1.9 V, high res and cap) the ook bench decided one sample of the sixth bit wrongly, with env at 1.39 V against a slice of 0.69 V, so bit 5 read as a space (main_errors 1). The comparator's latch resolved on the reference side. The same comparator decides every sample of a 1.3 to 1.6 V ramp against 0.69 V correctly at that crossing on its own, and a rerun of the ook bench at that crossing on commit a28a1ff, with the default tolerance, decided every bit correctly with a swing of 717.4 mV (``signoff sim signoff/crossings/crossings.toml ook --corner ff_hot_high_rc``). The error came from the looser tolerance, which is no longer used.
+
+Drift of a single trim
+----------------------
+
+``make drift`` (``tools/drift.py``) trims the ook bench's levels once for each process corner at 27 C and 1.8 V, from the noisy silent mean, and runs the pattern at the two diagonal ends of temperature and supply with those fixed levels (ook, through the deck's trim_v) and with the on-chip levels from a supply ramp (ook_internal). The figures come from the run of commit a28a1ff on 2026-12-23, schematic with the lna and cbamp extracted, with the chain's noise. Each process keeps its own resistor and capacitor corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process corner
+     - Trimmed mean
+     - Point
+     - Swing, trimmed levels
+     - Bit errors, trimmed levels
+     - Swing, on-chip levels
+     - Bit errors, on-chip levels
+   * - tt
+     - 0.6004 V
+     - 0 C, 1.9 V
+     - 1049 mV
+     - 4
+     - 1056 mV
+     - 0
+   * - tt
+     - 0.6004 V
+     - 70 C, 1.7 V
+     - 248 mV
+     - 0
+     - 253 mV
+     - 0
+   * - ss_cold
+     - 0.6110 V
+     - 0 C, 1.9 V
+     - 1191 mV
+     - 4
+     - 1197 mV
+     - 0
+   * - ss_cold
+     - 0.6110 V
+     - 70 C, 1.7 V
+     - 319 mV
+     - 0
+     - 323 mV
+     - 0
+   * - ff_hot
+     - 0.5868 V
+     - 0 C, 1.9 V
+     - 781 mV
+     - 4
+     - 791 mV
+     - 0
+   * - ff_hot
+     - 0.5868 V
+     - 70 C, 1.7 V
+     - 163 mV
+     - 0
+     - 168 mV
+     - 0
+
+At 0 C and 1.9 V the silent envelope rises above a slice trimmed at 27 C and 1.8 V, because V0 follows the supply and the noise pedestal grows towards the cold end, so all four spaces of the pattern read as marks with the trimmed levels, at every process corner. The on-chip levels follow the envelope and decode every bit at every point. At 70 C and 1.7 V the trimmed slice sits above the silent mean, which costs sensitivity but no bit here.
 
 Case kept as a row
 ------------------
