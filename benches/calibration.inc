@@ -10,9 +10,6 @@ ibias vdd ibias dc 0 pwl(0 0 100u 500n)
 .include benches/tone.inc
 vtone tone 0 pwl(0 0 {tone_start} 0 {tone_start + 1u} 1)
 
-* the specification's 32 nV/rtHz: d_cosim runs once a deck, so no .noise can come first
-.param noise_nv=32
-.include benches/noise_source.inc
 
 * clock through 1 kOhm with 10 ns edges from 3.5 ms; reset released at 3.2 ms,
 * once the channel has started

@@ -1,7 +1,6 @@
 * 8-bit pattern at 30 uV rms and code 6, levels trimmed from the noisy silent envelope
 * the including deck sets pstart, the time of the first bit
 .include circuits/savwake.spice
-.param noise_nv=32
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 500n
@@ -14,7 +13,6 @@ rtank inp inn 36.3k noisy=0
 vac src mid dc 0 ac 1
 bsig mid inn v = v(amp)*v(mod)*sin(2*pi*40.6k*time)
 rsrc src inp 10meg noisy=0
-.include benches/noise_source.inc
 
 * carrier amplitude, set once the tank's transfer is known
 vamp amp 0 0
