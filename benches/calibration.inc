@@ -20,16 +20,7 @@ vrst rst 0 pwl(0 0 3.2m 0 3.20001m {vdd})
 * controller in d_cosim, outputs through kit buffers and 1 kOhm
 .include benches/controller.inc
 
-* trim: the mean of env from 1 to 3 ms, after start-up and before the first
-* clock edge, held after, levels through 10 kOhm
-vwin win 0 pwl(0 0 1m 0 1.001m 1 3m 1 3.001m 0)
-bmean 0 mean i = 1n/2m*v(env)*v(win)
-cmean mean 0 1n
-rmean mean 0 1e12
-bslice sld 0 v = v(mean) + 0.04
-bovl ovd 0 v = v(mean) + 0.9
-rslice sld vslice 10k
-rovl ovd vovl 10k
+.include benches/trim.inc
 
 * bench levels
 rext vdd ext 1k
