@@ -38,6 +38,9 @@ op
 let env_op = v(env)
 set centre = "$&env_op"
 alter vcentre dc = $centre
+
+* the run ends at the first low decision after the ramp's start
+stop when time > 3.3m when v(out) < 0.5
 tran 1u 104m 0 2u
 
 * the first decision after the operating point can be lost, so the third one

@@ -184,4 +184,6 @@ Silent envelope spread larger than planned
    With the chain's noise in transient, the silent envelope's standard deviation is 5.5, 8.0 and 2.6 mV at tt, ss_cold and ff_hot (noise bench, 9 ms of silence), where the plan expected about 3 and 5 mV. The noise at the mixer input spans about 3 to 100 kHz with its peak near 18 kHz, so its bandwidth is wider than the carrier band's pole alone suggests. The bench's 40 mV slice is then only 4.9 standard deviations at ss_cold. The on-chip slice is 57 to 63 mV above the mean, with its offset a fixed fraction of vdd less the level, and holds 7 standard deviations at ss_cold (row slice_noise_margin).
 
 Noise triples the transient's run time
-   The ook deck took about 9.5 minutes at tt instead of about 3, and the calibration decks 15 to 18 minutes instead of 4.5 to 5.5 (sign-off run of 909f9d0, one ngspice thread each), which took CI to 34 minutes. The noise reaches every node of the chain up to its 0.5 MHz smoothing pole, and the default truncation tolerance cuts the time step to about 0.19 us on average against the 0.5 us limit. A looser tolerance (trtol 30 against 7) gave 29% fewer time points with the same silent mean and spread within 1% (noise bench, ss_cold) and the same ook and calibration figures at tt, but at the crossing ff_hot_high_rc the comparator then decided one sample wrongly with 0.7 V of overdrive (ook bench, the latch's race resolved on the reference side), so it was not kept. The long transient rows now come first among the project's rows, because signoff starts rows in the order given, and the logic bench runs its cases four at a time.
+   The ook deck took about 9.5 minutes at tt instead of about 3, and the calibration decks 15 to 18 minutes instead of 4.5 to 5.5 (sign-off run of 909f9d0, one ngspice thread each), which took CI to 34 minutes and about 11,500 s of CPU. A looser tolerance (trtol 30 against 7) gave 29% fewer time points with the same silent mean and spread within 1% (noise bench, ss_cold) and the same ook and calibration figures at tt, but at the crossing ff_hot_high_rc the comparator then decided one sample wrongly with 0.7 V of overdrive (ook bench, the latch's race resolved on the reference side), so it was not kept.
+
+   The time step was not set by the chain. With the noise source's gain set to zero, the first 12 ms of the ook deck at tt still took 73,556 time points, as many as with the noise (probe decks copied from a signoff run folder and run with ngspice alone, not kept in the repository). The two sequences were 1 A into 1 Ohm, so their 0.3 uF smoothing capacitors held charges of about 0.3 uC, and the truncation error of those two nodes set the step. The sequences are now 1 nA into 1 Ohm with the gains raised by 1e9, which leaves the density unchanged and puts the smoothing charge far below chgtol. The same 12 ms then took 42,537 points and 42% less CPU, and the whole ook deck at tt 130,936 points against 199,868 (swing 580.7 against 587.2 mV, no bit wrong, noise bench pedestal 43.3 against 43.8 mV and spread 5.55 against 5.58 mV, ``signoff sim`` at tt). What is left comes from the sequences' breakpoints every 2 us, after each of which ngspice cuts the step to a tenth.
