@@ -242,55 +242,55 @@ The gain code runs from 0 to 6 in steps near 4 dB. The lower three steps raise v
      - 36.3
      - 38.4
      - 32.2
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - 1
      - 1
      - 0
      - 41.1
      - 43.2
      - 36.9
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - 2
      - 2
      - 0
      - 45.0
      - 47.2
      - 40.9
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - 3
      - 3
      - 0
      - 49.6
      - 51.5
      - 45.8
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - 4
      - 3
      - 1
      - 54.3
      - 56.3
      - 50.4
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - 5
      - 3
      - 2
      - 58.3
      - 60.3
      - 54.5
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - 6
      - 3
      - 3
      - 62.6
      - 64.5
      - 59.1
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
 
 .. end of gain codes
 
 .. figure:: gain_steps.png
 
-   Carrier-band gain against code at the three corners, extracted lna and cbamp, other blocks schematic. Signoff run of commit 15420db, 2026-12-23.
+   Carrier-band gain against code at the three corners, extracted lna and cbamp, other blocks schematic. Signoff run of commit 2a9db65, 2026-12-23.
 
 Calibration
 ~~~~~~~~~~~
@@ -321,7 +321,7 @@ The code never goes below 0. Two overloads in a row at code 0 also end the calib
 
 .. figure:: calibration.png
 
-   Calibration record at tt for 30 uV and 300 uV rms tones: env, the two reference levels and the gain code, whole circuit with the lna and cbamp extracted and the controller in d_cosim. At 30 uV code 6 already holds env between the levels. At 300 uV the code steps down to 1, one step every two clock periods. Both runs carry the chain's noise. Signoff run of commit 15420db, 2026-12-23.
+   Calibration record at tt for 30 uV and 300 uV rms tones: env, the two reference levels and the gain code, whole circuit with the lna and cbamp extracted and the controller in d_cosim. At 30 uV code 6 already holds env between the levels. At 300 uV the code steps down to 1, one step every two clock periods. Both runs carry the chain's noise. Signoff run of commit 2a9db65, 2026-12-23.
 
 Electrical characteristics
 --------------------------
@@ -352,7 +352,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 64.54
      - 59.11
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - gain_range
      - carrier-band gain at code 6 over code 0, 40.6 kHz (schematic)
@@ -361,7 +361,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 26.14
      - 26.96
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - gain_monotonic
      - smallest gain step between adjacent codes 0 to 6; every step raises the gain (schematic)
@@ -370,7 +370,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 3.962
      - 3.992
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - input_noise
      - chain input-referred noise at the IC input, 40.6 kHz, tank resistance noiseless; .noise, core extracted once drawn
@@ -379,16 +379,16 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 23.38
      - 29.04
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - main_tt_swing
      - lowest mark envelope minus highest space envelope, whole circuit (transistors)
      - at least 80 mV
-     - 587.2
+     - 580.7
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - main_tt_errors
      - bits of the 8-bit pattern decided wrongly by the comparator, whole circuit (transistors)
@@ -397,16 +397,16 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - main_swing
      - lowest mark envelope minus highest space envelope, whole circuit (transistors)
      - at least 80 mV
-     - 587.2
-     - 1041
-     - 191.7
+     - 580.7
+     - 1033
+     - 189
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - main_errors
      - bits of the 8-bit pattern decided wrongly by the comparator, whole circuit (transistors)
@@ -415,16 +415,16 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0
      - 0
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - comparator_offset (30 samples)
      - input offset before trim, mean plus and minus three sigma over fixed-seed mismatch samples (transistors)
      - \-20 to 20 mV
-     - \-8.99 to 9.156
+     - \-9.521 to 9.688
      -
      -
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - opamp_phase_margin
      - loop-gain phase margin of the baseband op-amp in its feedback network, loaded by the comparator (transistors)
@@ -433,7 +433,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 72.72
      - 63.09
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - reference_buffer_phase_margin
      - loop-gain phase margin of the vref_bb reference buffer in its baseband load, from a loop-gain probe, not from a step (transistors)
@@ -442,7 +442,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 73.14
      - 73.41
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - startup
      - from the end of a 100 us supply ramp, all nodes starting at 0 V, until env and every capacitively coupled gate of the vgas and mixer stay within 10 mV of their idle operating point (transistors)
@@ -451,7 +451,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.709
      - 0.511
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - calibration_30uv_settle
      - 30 uV rms preamble tone: from calibration start to the last code change, the code then held to the end of the run
@@ -460,16 +460,16 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - calibration_30uv_window
      - 30 uV rms tone: envelope after settling, the lesser of its distance above the slice level and below the overload level
      - at least 0 mV
-     - 284.1
+     - 293.3
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - calibration_300uv_settle
      - 300 uV rms preamble tone: from calibration start to the last code change, the code then held to the end of the run
@@ -478,16 +478,16 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - calibration_300uv_window
      - 300 uV rms tone: envelope after settling, the lesser of its distance above the slice level and below the overload level
      - at least 0 mV
-     - 325.6
+     - 318.4
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - supply_current
      - mean current from the 1.8 V supply with no signal, comparator clocked, bench bias current included; from a transient
@@ -496,7 +496,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - model_agreement
      - magnitude of the difference between the Verilog-A model and the transistors on carrier-band gain at 40.6 kHz, code 6
@@ -505,7 +505,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.0394
      - 0.0166
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - sensitivity
      - estimated input for 10 dB output SNR, from .noise and the model (an estimate: ngspice has no periodic noise)
@@ -514,7 +514,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 6.524
      - 9.288
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met (stretch row, gates nothing)
    * - logic_bench
      - failed checks of the self-checking calibration bench around the receiver model
@@ -523,7 +523,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - logic_reset
      - outputs still unknown after reset in the Icarus reset test
@@ -532,7 +532,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - logic_setup_slack
      - worst setup slack of the routed calibration logic at the slow and fast corners, 5% derate
@@ -541,7 +541,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - logic_hold_slack
      - worst hold slack of the routed calibration logic at the slow and fast corners, 5% derate
@@ -550,7 +550,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - logic_route
      - routing and antenna violations of the routed calibration logic
@@ -559,7 +559,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
 
 .. list-table:: Design rows of the project
@@ -578,11 +578,11 @@ The Netlist column says what the testbench simulated. Every block is simulated a
    * - main_swing_mismatch (3 samples)
      - the main function's envelope swing with fixed-seed mismatch, levels trimmed to each sample's own V0
      - at least 80 mV
-     - 478.7 to 616.5
+     - 472.9 to 609.8
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - main_errors_mismatch (3 samples)
      - bits decided wrongly with fixed-seed mismatch, levels trimmed to each sample's own V0
@@ -591,16 +591,16 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - main_internal_swing
      - the main function with the on-chip levels, from a supply ramp, chain noise in transient: lowest mark envelope minus highest space envelope (transistors)
      - at least 80 mV
-     - 594.7
-     - 1043
-     - 197
+     - 588
+     - 1034
+     - 194.2
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - main_internal_errors
      - the main function with the on-chip levels, from a supply ramp, chain noise in transient: bits decided wrongly (transistors)
@@ -609,7 +609,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0
      - 0
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - main_phase25_errors
      - bits decided wrongly with the pattern 0.25 ms after a clock-aligned start, chain noise in transient (transistors)
@@ -618,7 +618,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - main_phase50_errors
      - bits decided wrongly with the pattern 0.5 ms after a clock-aligned start, chain noise in transient (transistors)
@@ -627,7 +627,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - main_phase75_errors
      - bits decided wrongly with the pattern 0.75 ms after a clock-aligned start, chain noise in transient (transistors)
@@ -636,34 +636,34 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - mixer_noise_ratio
      - amplifier noise at the mixer input, 1 kHz to 10 MHz, over the 30 uV signal there, code 6
      - at most 0.4
-     - 0.2768
-     - 0.2469
-     - 0.3263
+     - 0.2763
+     - 0.2467
+     - 0.3262
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - overload_headroom
-     - upper limit of env less the overload level, comparator offset and noise pedestal (estimated with a tone of the noise's mean square)
+     - upper limit of env less the overload level set 0.9 V above the noisy silent mean and 20 mV of comparator offset; chain noise in transient, an estimate sized from .noise
      - at least 0 mV
-     - 280.6
-     - 188.2
-     - 372.7
+     - 281.2
+     - 188.9
+     - 372.9
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - slice_noise_margin
      - on-chip slice level above the noisy silent envelope's mean, in standard deviations of that envelope; chain noise in transient, an estimate sized from .noise
      - at least 6 sigma
-     - 11.18
-     - 7.247
-     - 25.47
+     - 11.23
+     - 7.278
+     - 25.48
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - mixer_tail_margin
      - mixer tail drain-source voltage over its saturation voltage
@@ -672,7 +672,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 133.9
      - 104.2
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - lna_tail_margin
      - lna tail drain-source voltage over its saturation voltage, with the floating source across the tank
@@ -681,7 +681,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 244.3
      - 215.8
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - lna_input_bias
      - lna gate common mode less vcm_in, with the floating source across the tank
@@ -690,16 +690,16 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0
      - 0
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - envelope_ripple
      - 81.2 kHz ripple on env in a mark, peak to peak, comparator kickback left out
      - at most 5 mV
-     - 3.265
-     - 2.372
-     - 1.893
+     - 3.263
+     - 2.387
+     - 1.886
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - mismatch_carrier_gain (30 samples)
      - carrier-band gain at code 6 with fixed-seed mismatch; 55.0 dB is the gain at which the ff_hot ook swing (205.8 mV at 59.1 dB, run of 8c12891) falls to 80 mV by the square law
@@ -708,7 +708,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      - 58.05 to 59.98
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - mismatch_v0 (30 samples)
      - no-signal envelope V0 with fixed-seed mismatch
@@ -717,25 +717,25 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.4737 to 0.5749
      - 0.5486 to 0.6277
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - comparator_offset_corners (10 samples)
      - comparator offset at the slice level, 3 sigma about the mean over fixed-seed samples
      - \-20 to 20 mV
      -
-     - \-7.722 to 10.02
-     - \-11.25 to 10.95
+     - \-7.554 to 10.05
+     - \-10.65 to 14.65
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - comparator_offset_overload (10 samples)
      - comparator offset at the overload level, 3 sigma about the mean over fixed-seed samples
      - \-20 to 20 mV
-     - \-17.83 to 2.432
+     - \-18.07 to 2.775
      -
      -
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - bias_unit
      - unit current of the nb rail, which every tail multiplies
@@ -744,7 +744,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 95.97
      - 106.6
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - lna_gain
      - lna gain at 40.6 kHz, loaded by the cbamp
@@ -753,7 +753,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 22.35
      - 19.74
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - cbamp_gain
      - cbamp gain at 40.6 kHz after the followers, loaded by vga1
@@ -762,7 +762,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 15.83
      - 13.8
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - cbamp_pole
      - band-limiting pole of the cbamp loads
@@ -771,7 +771,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 110.7
      - 173.2
      - extracted lna and cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - vga_range
      - gain of one vga at setting 3 over setting 0, 40.6 kHz
@@ -780,7 +780,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 13.08
      - 13.7
      - extracted cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - vga_highpass
      - high-pass corner of the vga input coupling
@@ -789,7 +789,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 3.041
      - 1.641
      - extracted cbamp
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - mixer_a2
      - mixer conversion gain, differential output current over the mean square of the input; 40 uA/V2 at typical less the quarter that 70 C takes
@@ -798,7 +798,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 60.74
      - 37.28
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - opamp_gain
      - open-loop gain of the baseband op-amp
@@ -807,7 +807,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 84.99
      - 82.08
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - bbfb_pole
      - main envelope pole of the baseband network
@@ -816,7 +816,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 573.9
      - 869
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - comparator_decision
      - time from the clock edge to a decision on 5 mV at the slice level
@@ -825,7 +825,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.058
      - 0.043
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - refmux_settle
      - time for the reference to come within 1 mV of the overload level after ref_sel rises
@@ -834,7 +834,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.3454
      - 0.1714
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - levels_slice_offset
      - vslice_int above the silent mean of env after acquisition, clock running
@@ -843,7 +843,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 57.6
      - 63.17
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - levels_ovl_gap
      - vovl_int above vslice_int after acquisition
@@ -852,7 +852,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 731.1
      - 820.3
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - levels_ovl_top
      - op-amp upper limit (highest output at 60 dB of incremental gain) above vovl_int
@@ -861,7 +861,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 260.4
      - 275
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - levels_acquire
      - time for the tracked level to cover 63% of a 30 mV step of env with acquire high
@@ -870,7 +870,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.2604
      - 0.2068
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - levels_track_tau
      - time constant of the slow track, from 20 ms of env 0.3 V above the level, silent drift removed
@@ -879,7 +879,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.8544
      - 0.7379
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - levels_hold_drift
      - change of the held level over 370 ms with acquire and track low, a 90 ms tone included
@@ -888,7 +888,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.0377
      - 1.463
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
    * - levels_current
      - supply current of the levels block while tracking, clock running
@@ -897,7 +897,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
      - met
 
 .. end of characteristics
@@ -906,11 +906,11 @@ The 30 uV calibration settles in 0 ms because code 6 already holds its envelope 
 
 .. figure:: ook_envelope.png
 
-   Envelope of the 8-bit pattern 01011100 at 30 uV rms and code 6 at the three corners, with the chain's noise, and the comparator's decisions at tt, whole circuit with the lna and cbamp extracted. The pattern starts at 4 ms. The bench sets its levels from the mean of env between 1 and 3 ms, so the decisions before 3 ms compare env with an unfinished level. Signoff run of commit 15420db, 2026-12-23.
+   Envelope of the 8-bit pattern 01011100 at 30 uV rms and code 6 at the three corners, with the chain's noise, and the comparator's decisions at tt, whole circuit with the lna and cbamp extracted. The pattern starts at 4 ms. The bench sets its levels from the mean of env between 1 and 3 ms, so the decisions before 3 ms compare env with an unfinished level. Signoff run of commit 2a9db65, 2026-12-23.
 
 .. figure:: input_noise.png
 
-   Input-referred noise density against frequency at code 6, from the IC input to the mixer input, with the tank resistance noiseless, lna and cbamp extracted. The output noise of the noise testbench is referred to its source by ngspice and brought to the IC input by the transfer of the tank and the lna input, computed from their element values. At 40.6 kHz the curves agree with the testbench's input_noise figure within 1%. Signoff run of commit 15420db, 2026-12-23.
+   Input-referred noise density against frequency at code 6, from the IC input to the mixer input, with the tank resistance noiseless, lna and cbamp extracted. The output noise of the noise testbench is referred to its source by ngspice and brought to the IC input by the transfer of the tank and the lna input, computed from their element values. At 40.6 kHz the curves agree with the testbench's input_noise figure within 1%. Signoff run of commit 2a9db65, 2026-12-23.
 
 Behavioural model
 -----------------
@@ -959,43 +959,43 @@ The logic bench runs ``savwake_cal`` in d_cosim around the model at tt, one deck
    * - silence
      - no calibration starts: code 6, cal_done low
      - code 6, listening
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - tone_10uv
      - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
      - code 6 after 0.0 ms, 31 mV inside the levels
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - tone_30uv
      - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
      - code 6 after 0.0 ms, 352 mV inside the levels
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - tone_100uv
      - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
      - code 4 after 5.0 ms, 98 mV inside the levels
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - tone_300uv
      - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
      - code 2 after 9.0 ms, 80 mV inside the levels
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - tone_1mv
      - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
      - overload at code 0 after 13.0 ms
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - tone_3mv
      - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
      - overload at code 0 after 13.0 ms
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - late_tone
      - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 10.2 ms
      - code 2 after 8.8 ms, 80 mV inside the levels
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - tone_stops
      - cal_done asserted and the code settled within 16 ms of the tone; tone from 1 ms
      - finished at code 5 after 3.0 ms
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - on_overload
      - cal_done asserted and the code settled within 16 ms of the tone, with env between the levels from 2 ms later, or overload asserted at code 0; tone from 1 ms
      - code 5 after 3.0 ms, 405 mV inside the levels
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
 
 .. end of logic cases
 
@@ -1023,14 +1023,14 @@ The lna and cbamp are drawn by ``layout/draw.py`` with gdstk. The lna input pair
      - no violation
      - 17 devices and 8 ports match
      - 21.32 / 22.36 / 19.74
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
    * - cbamp
      - 11641
      - 262
      - no violation
      - 16 devices and 7 ports match
      - 15.13 / 15.81 / 13.82
-     - signoff run of commit 15420db, 2026-12-23
+     - signoff run of commit 2a9db65, 2026-12-23
 
 .. end of layout
 

@@ -30,7 +30,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 15420db (2026-12-23), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists only the SAR and the packet correlator, which the specification leaves to a later release.
+The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 2a9db65 (2026-12-23), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists the SAR and the packet correlator, which the specification leaves to a later release, and one crossing row outside CI.
 
 The ook, calibration and noise benches carry the chain's own noise in transient, as a seeded source at the IC input sized from .noise (the calibration benches use the specification's 32 nV/rtHz, because d_cosim runs once a deck), and trim their levels from the noisy silent envelope. That noise is an estimate, since ngspice devices are silent in transient. The main_internal rows run the same pattern from a supply ramp with the on-chip levels of the levels block and no level from the bench.
 
@@ -40,18 +40,18 @@ The ook, calibration and noise benches carry the chain's own noise in transient,
 | gain_range | at least 24 dB | 26.29 | 26.14 | 26.96 | met |
 | gain_monotonic | at least 0.1 dB | 3.92 | 3.962 | 3.992 | met |
 | input_noise | at most 32 nV/rtHz | 25.32 | 23.38 | 29.04 | met |
-| main_tt_swing | at least 80 mV | 587.2 |  |  | met |
+| main_tt_swing | at least 80 mV | 580.7 |  |  | met |
 | main_tt_errors | at most 0 | 0 |  |  | met |
-| main_swing | at least 80 mV | 587.2 | 1040.7 | 191.7 | met |
+| main_swing | at least 80 mV | 580.7 | 1033 | 189 | met |
 | main_errors | at most 0 | 0 | 0 | 0 | met |
-| comparator_offset (30 samples) | -20 to 20 mV | -8.99 to 9.156 |  |  | met |
+| comparator_offset (30 samples) | -20 to 20 mV | -9.521 to 9.688 |  |  | met |
 | opamp_phase_margin | at least 55 deg | 67.85 | 72.72 | 63.09 | met |
 | reference_buffer_phase_margin | at least 55 deg | 73.07 | 73.14 | 73.41 | met |
 | startup | at most 2 ms | 0.515 | 0.709 | 0.511 | met |
 | calibration_30uv_settle | at most 16 ms | 0 |  |  | met |
-| calibration_30uv_window | at least 0 mV | 284.1 |  |  | met |
+| calibration_30uv_window | at least 0 mV | 293.3 |  |  | met |
 | calibration_300uv_settle | at most 16 ms | 10.8 |  |  | met |
-| calibration_300uv_window | at least 0 mV | 325.6 |  |  | met |
+| calibration_300uv_window | at least 0 mV | 318.4 |  |  | met |
 | supply_current | at most 11 uA | 10.17 |  |  | met |
 | model_agreement | at most 1 dB | 0.0195 | 0.0394 | 0.0166 | met |
 | sensitivity (stretch) | at most 19 uV rms | 7.567 | 6.524 | 9.288 | met |
@@ -61,50 +61,50 @@ The ook, calibration and noise benches carry the chain's own noise in transient,
 | logic_hold_slack | at least 0 ns | 0.2328 |  |  | met |
 | logic_route | at most 0 | 0 |  |  | met |
 
-The 30 uV tone settles in 0 ms because code 6 already holds its envelope between the two levels. The 300 uV tone steps the code from 6 to 1, one step every two clock periods. The logic slack figures are the worse of the slow and fast corners, with outputs launched on the falling edge of the 1 kHz clock. The supply bench, the loop benches and the comparator benches contain no lna or cbamp, so their figures are schematic only. The comparator offset rows give the mean less and plus three sigma.
+The 30 uV tone settles in 0 ms because code 6 already holds its envelope between the two levels. The 300 uV tone steps the code from 6 to 1, one step every two clock periods. The logic slack figures are the worse of the slow and fast corners, with outputs launched on the falling edge of the 1 kHz clock. The supply bench, the loop benches and the comparator benches contain no lna or cbamp, so their figures are schematic only. The comparator offset rows give the mean less and plus three sigma. A comparator offset run ends at its first low decision; that changes ngspice's time steps, and with them which of two neighbouring 0.5 mV ramp steps a sample first reads low on, so some samples moved by 0.5 to 3.5 mV against the earlier full-length runs and the 3-sigma figures by up to 4 mV.
 
 The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_swing_mismatch (3 samples) | at least 80 mV | 478.7 to 616.5 |  |  | met |
+| main_swing_mismatch (3 samples) | at least 80 mV | 472.9 to 609.8 |  |  | met |
 | main_errors_mismatch (3 samples) | at most 0 | 0 |  |  | met |
-| main_internal_swing | at least 80 mV | 594.7 | 1042.8 | 197.0 | met |
+| main_internal_swing | at least 80 mV | 588 | 1034 | 194.2 | met |
 | main_internal_errors | at most 0 | 0 | 0 | 0 | met |
 | main_phase25_errors | at most 0 | 0 |  |  | met |
 | main_phase50_errors | at most 0 | 0 |  |  | met |
 | main_phase75_errors | at most 0 | 0 |  |  | met |
-| mixer_noise_ratio | at most 0.4 | 0.2768 | 0.2469 | 0.3263 | met |
-| overload_headroom | at least 0 mV | 280.6 | 188.2 | 372.7 | met |
-| slice_noise_margin | at least 6 sigma | 11.18 | 7.247 | 25.47 | met |
+| mixer_noise_ratio | at most 0.4 | 0.2763 | 0.2467 | 0.3262 | met |
+| overload_headroom | at least 0 mV | 281.2 | 188.9 | 372.9 | met |
+| slice_noise_margin | at least 6 sigma | 11.23 | 7.278 | 25.48 | met |
 | mixer_tail_margin | at least 0 mV | 124.5 | 133.9 | 104.2 | met |
 | lna_tail_margin | at least 0 mV | 235.8 | 244.3 | 215.8 | met |
 | lna_input_bias | -20 to 20 mV | 0 | 0 | 0 | met |
-| envelope_ripple | at most 5 mV | 3.265 | 2.372 | 1.893 | met |
+| envelope_ripple | at most 5 mV | 3.263 | 2.387 | 1.886 | met |
 | mismatch_carrier_gain (30 samples) | at least 55 dB | 61.59 to 63.49 |  | 58.05 to 59.98 | met |
 | mismatch_v0 (30 samples) | 0.45 to 0.7 V | 0.5104 to 0.6005 | 0.4737 to 0.5749 | 0.5486 to 0.6277 | met |
-| comparator_offset_corners (10 samples) | -20 to 20 mV |  | -7.722 to 10.02 | -11.25 to 10.95 | met |
-| comparator_offset_overload (10 samples) | -20 to 20 mV | -17.83 to 2.432 |  |  | met |
-| bias_unit | 90 to 110.0 nA | 101.5 | 95.97 | 106.6 | met |
+| comparator_offset_corners (10 samples) | -20 to 20 mV |  | -7.554 to 10.05 | -10.65 to 14.65 | met |
+| comparator_offset_overload (10 samples) | -20 to 20 mV | -18.07 to 2.775 |  |  | met |
+| bias_unit | 90 to 110 nA | 101.5 | 95.97 | 106.6 | met |
 | lna_gain | at least 18 dB | 21.32 | 22.35 | 19.74 | met |
 | cbamp_gain | at least 13 dB | 15.13 | 15.83 | 13.8 | met |
-| cbamp_pole | 100.0 to 200.0 kHz | 137.0 | 110.7 | 173.2 | met |
+| cbamp_pole | 100 to 200 kHz | 137 | 110.7 | 173.2 | met |
 | vga_range | at least 12.5 dB | 13.28 | 13.08 | 13.7 | met |
 | vga_highpass | at most 8 kHz | 1.984 | 3.041 | 1.641 | met |
 | mixer_a2 | at least 30 uA/V2 | 49.88 | 60.74 | 37.28 | met |
 | opamp_gain | at least 60 dB | 85.17 | 84.99 | 82.08 | met |
-| bbfb_pole | 350.0 to 1400.0 Hz | 697.3 | 573.9 | 869.0 | met |
+| bbfb_pole | 350 to 1400 Hz | 697.3 | 573.9 | 869 | met |
 | comparator_decision | at most 1 us | 0.043 | 0.058 | 0.043 | met |
 | refmux_settle | at most 50 us | 0.2458 | 0.3454 | 0.1714 | met |
 | levels_slice_offset | 50 to 70 mV | 60.57 | 57.6 | 63.17 | met |
-| levels_ovl_gap | at least 600.0 mV | 775.5 | 731.1 | 820.3 | met |
-| levels_ovl_top | at least 100.0 mV | 275.5 | 260.4 | 275.0 | met |
+| levels_ovl_gap | at least 600 mV | 775.5 | 731.1 | 820.3 | met |
+| levels_ovl_top | at least 100 mV | 275.5 | 260.4 | 275 | met |
 | levels_acquire | 0.1 to 0.4 ms | 0.2213 | 0.2604 | 0.2068 | met |
 | levels_track_tau | at least 0.5 s | 0.8181 | 0.8544 | 0.7379 | met |
 | levels_hold_drift | 0 to 5 mV | 0.0549 | 0.0377 | 1.463 | met |
 | levels_current | at most 0.2 uA | 0.07593 |  |  | met |
 
-slice_noise_margin is the on-chip slice's height above the noisy silent mean in standard deviations of the silent envelope (5.5, 8.0 and 2.6 mV at tt, ss_cold and ff_hot in this run's noise bench). The bench's 40 mV slice gives 7.2, 4.9 and 15.4 of them. The ss_cold ripple is read from an envelope near the op-amp's upper limit, where the ripple is compressed, so it says little about the filter.
+slice_noise_margin is the on-chip slice's height above the noisy silent mean in standard deviations of the silent envelope (5.55, 8.11 and 2.58 mV at tt, ss_cold and ff_hot in this run's noise bench). The bench's 40 mV slice gives 7.2, 4.9 and 15.5 of them. The ss_cold ripple is read from an envelope near the op-amp's upper limit, where the ripple is compressed, so it says little about the filter.
 
 ### Drawn core
 
@@ -126,7 +126,7 @@ The extracted core gains about 1 dB at ff_hot and loses 0.9 nV/rtHz of noise the
 
 ### Run time
 
-CI took 1854 s in all on eight cores (commit 15420db), 54 s over the 30 minutes that CI aims at: 1674 s for the channel's rows and 131 s for its four planted faults, each run in a copy of the project. The noise in the transient benches took each ook deck to about 9.5 minutes of one ngspice thread and the calibration decks to 16.5 and 18.5 minutes (run folders' file times), because the noise cuts the time step to about 0.19 us; doc/failures.rst gives the looser tolerance that was tried and dropped. The rows' runs add up to about 12,500 s of CPU, so the channel's rows are bound by CPU on eight cores.
+CI took 1098 s of wall time on eight cores and 7,487 s of CPU (user time, `.ci/run` under `/usr/bin/time` on a clean clone of commit 2a9db65, all three configurations and their planted faults). The channel's rows took 923 s of wall time and its four planted faults 128 s. The largest parts, by each run folder's file times with eight runs sharing the cores, are the six ook runs (about 340 s each), the three ook_internal runs (about 320 s each), the two calibration decks (570 and 670 s), the three phase decks (about 290 s each) and the 60 comparator offset runs (about 880 s in all). A machine with two cores would take a little over an hour.
 
 ## Use
 
