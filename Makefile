@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic reset_test flow layout model test pytest signoff run crossings drift clean
+.PHONY: all logic reset_test flow layout model noise test pytest signoff run crossings drift clean
 
-all: logic layout model
+all: logic layout model noise
 
 logic: build/logic/savwake_cal.vvp
 
@@ -30,6 +30,12 @@ build/model/savwake.osdi: model/savwake.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+noise: build/bench/noise_sequence.osdi
+
+build/bench/noise_sequence.osdi: benches/noise_sequence.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 layout: build/layout/lna.gds build/layout/cbamp.gds
 
 build/layout/lna.gds build/layout/cbamp.gds &: layout/draw.py
@@ -38,7 +44,7 @@ build/layout/lna.gds build/layout/cbamp.gds &: layout/draw.py
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic layout model
+signoff: logic layout model noise
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1; code=$$?; \
@@ -49,20 +55,20 @@ signoff: logic layout model
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: logic layout model pytest signoff
+test: logic layout model noise pytest signoff
 
-run: logic
+run: logic noise
 	signoff sim signoff/savwake.toml ook --corner tt
 	$(PYTHON) -m measure.plot_ook build/signoff/savwake.sim.ook/spec/ook/tt/ook.txt build/ook_tt.png
 
 # crossings of the ranges, run outside CI and recorded in doc/crossings.rst
-crossings: logic layout
+crossings: logic layout noise
 	mkdir -p build
 	signoff run signoff/crossings/crossings.toml > build/crossings.log 2>&1; code=$$?; \
 	cat build/crossings.log; cp build/signoff/crossings/spec/table.md build/crossings_table.md; exit $$code
 
 # levels trimmed once at 27 C and 1.8 V against the on-chip levels, outside CI
-drift: logic layout model
+drift: logic layout model noise
 	$(PYTHON) tools/drift.py
 
 clean:

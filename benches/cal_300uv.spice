@@ -3,7 +3,7 @@ calibration bench: 300 uV rms preamble tone that starts 5 ms after reset
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/savwake_cal.vvp"]
 .include benches/calibration.inc
 
-* chain noise, seeded trrandom sequences at the IC input, at the specification's
+* chain noise, seeded noise sequences at the IC input, at the specification's
 * 32 nV/rtHz: d_cosim runs once a deck, so no .noise can come first
 .param noise_nv=32
 .include benches/noise_source.inc

@@ -80,7 +80,7 @@ op
 let v0 = v(env)
 echo "v0_v = $&v0"
 set v0 = "$&v0"
-let noise_gain = noise1.input_nv/sqrt(4e-6)
+let noise_gain = noise1.input_nv*1e-9/sqrt(2e-6)
 alter enoise gain = noise_gain
 alter vamp dc = $second
 save env xtop.vslice_int

@@ -64,7 +64,7 @@ let peak = 30e-6*sqrt(2)/transfer
 noise v(xtop.vga2p, xtop.vga2n) vac lin 1 40.6k 40.6k 1
 let noise_nv = onoise_spectrum/ac1.gain*1e9
 echo "noise_nv = $&noise_nv"
-let noise_gain = noise_nv/sqrt(4e-6)
+let noise_gain = noise_nv*1e-9/sqrt(2e-6)
 alter enoise gain = noise_gain
 setplot ac1
 alter vamp dc = peak

@@ -216,7 +216,7 @@ The on-chip slice sits 57 to 63 mV above the silent envelope's mean over the cor
 Noise in the transient testbenches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ngspice devices are silent in transient, but the square law turns the chain's own noise into a pedestal of 20 to 70 mV on the silent envelope and a spread of a few millivolts around it. The ook and calibration testbenches therefore carry a seeded noise source at the IC input: a voltage in series with the lna input, white at the input-referred density that .noise gives at that corner (32 nV/rtHz in the calibration testbenches, which run d_cosim and so cannot run .noise first), and the tank resistance's thermal noise as a current across the tank. Each is a Gaussian sequence held for 2 us and smoothed by a 0.5 MHz pole. This noise is an estimate sized from .noise. The testbenches trim their levels from the noisy silent envelope's mean over 2 ms, as a trim on silicon would, and the noise bench reports the pedestal and the spread.
+ngspice devices are silent in transient, but the square law turns the chain's own noise into a pedestal of 20 to 80 mV on the silent envelope and a spread of a few millivolts around it. The ook and calibration testbenches therefore carry a seeded noise source at the IC input: a voltage in series with the lna input, white at the input-referred density that .noise gives at that corner (32 nV/rtHz in the calibration testbenches, which run d_cosim and so cannot run .noise first), and the tank resistance's thermal noise as a current across the tank. Each is a sequence of Gaussian samples every 1 us joined by straight lines, seeded from the run's seed, whose density is flat within 0.5 dB up to the carrier band's 137 kHz pole. This noise is an estimate sized from .noise. The testbenches trim their levels from the noisy silent envelope's mean over 2 ms, as a trim on silicon would, and the noise bench reports the pedestal and the spread.
 
 Gain codes
 ~~~~~~~~~~

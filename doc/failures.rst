@@ -186,4 +186,7 @@ Silent envelope spread larger than planned
 Noise triples the transient's run time
    The ook deck took about 9.5 minutes at tt instead of about 3, and the calibration decks 15 to 18 minutes instead of 4.5 to 5.5 (sign-off run of 909f9d0, one ngspice thread each), which took CI to 34 minutes and about 11,500 s of CPU. A looser tolerance (trtol 30 against 7) gave 29% fewer time points with the same silent mean and spread within 1% (noise bench, ss_cold) and the same ook and calibration figures at tt, but at the crossing ff_hot_high_rc the comparator then decided one sample wrongly with 0.7 V of overdrive (ook bench, the latch's race resolved on the reference side), so it was not kept.
 
-   The time step was not set by the chain. With the noise source's gain set to zero, the first 12 ms of the ook deck at tt still took 73,556 time points, as many as with the noise (probe decks copied from a signoff run folder and run with ngspice alone, not kept in the repository). The two sequences were 1 A into 1 Ohm, so their 0.3 uF smoothing capacitors held charges of about 0.3 uC, and the truncation error of those two nodes set the step. The sequences are now 1 nA into 1 Ohm with the gains raised by 1e9, which leaves the density unchanged and puts the smoothing charge far below chgtol. The same 12 ms then took 42,537 points and 42% less CPU, and the whole ook deck at tt 130,936 points against 199,868 (swing 580.7 against 587.2 mV, no bit wrong, noise bench pedestal 43.3 against 43.8 mV and spread 5.55 against 5.58 mV, ``signoff sim`` at tt). What is left comes from the sequences' breakpoints every 2 us, after each of which ngspice cuts the step to a tenth.
+   The time step was not set by the chain. With the noise source's gain set to zero, the first 12 ms of the ook deck at tt still took 73,556 time points, as many as with the noise (probe decks copied from a signoff run folder and run with ngspice alone, not kept in the repository). The two sequences were 1 A into 1 Ohm, so their 0.3 uF smoothing capacitors held charges of about 0.3 uC, and the truncation error of those two nodes set the step. The sequences are now 1 nA into 1 Ohm with the gains raised by 1e9, which leaves the density unchanged and puts the smoothing charge far below chgtol. The same 12 ms then took 42,537 points and 42% less CPU, and the whole ook deck at tt 130,936 points against 199,868 (swing 580.7 against 587.2 mV, no bit wrong, noise bench pedestal 43.3 against 43.8 mV and spread 5.55 against 5.58 mV, ``signoff sim`` at tt). The trrandom sequences still set a breakpoint every 2 us, after each of which ngspice cuts the step to a tenth. They are now a Verilog-A sequence of Gaussian samples every 1 us joined by straight lines, each sample a hash of its index and of a seed drawn from the run's own seed, which sets no breakpoint. cal_30uv at tt then took 203 s against 330 s, and the noise bench 89 s against 129 s (``signoff sim`` at tt, one run each).
+
+Held noise sequence underestimated the pedestal
+   The held 2 us sequence behind its 0.5 MHz pole was 1.5 dB down at the cbamp's 137 kHz pole and fell faster above it, where the chain still passes noise through the pole's first-order slope. The silent envelope's pedestal was 43.3, 68.1 and 18.3 mV at tt, ss_cold and ff_hot (noise bench, CI run of 2a9db65), against about 50, 78 and 22 mV from the square law and .noise. The 1 us sequence joined by straight lines is 0.5 dB down at 137 kHz and gives 48.6, 76.6 and 20.6 mV, with silent spreads of 6.31, 9.31 and 2.94 mV (noise bench, ``signoff sim`` at each corner). slice_noise_margin falls from 7.28 to 6.25 standard deviations at ss_cold, which still meets its row.
