@@ -6,20 +6,20 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: logic layout model
 
-logic: build/logic/savwake_cal.vvp
+logic: build/logic/savwake_logic.vvp
 
-build/logic/savwake_cal.vvp: logic/savwake_cal.sv logic/savwake_cal_cosim.sv
+# LOGIC_SOURCES can name another copy of the logic, to see the reset test or the bench fail
+LOGIC_SOURCES ?= logic/savwake_sync.sv logic/savwake_calibration.sv logic/savwake_correlator.sv logic/savwake_logic.sv
+
+build/logic/savwake_logic.vvp: $(LOGIC_SOURCES) logic/savwake_logic_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ -s savwake_cal_cosim $^
-
-# CAL_SOURCE can name another copy of the controller, to see the reset test fail
-CAL_SOURCE ?= logic/savwake_cal.sv
+	iverilog -g2012 -Wall -o $@ -s savwake_logic_cosim $^
 
 reset_test:
 	mkdir -p build/logic
-	iverilog -g2012 -Wall -o build/logic/savwake_cal_reset.vvp -s savwake_cal_reset_tb \
-		$(CAL_SOURCE) logic/savwake_cal_reset_tb.sv
-	vvp -n build/logic/savwake_cal_reset.vvp
+	iverilog -g2012 -Wall -o build/logic/savwake_logic_reset.vvp -s savwake_logic_reset_tb \
+		$(LOGIC_SOURCES) logic/savwake_logic_reset_tb.sv
+	vvp -n build/logic/savwake_logic_reset.vvp
 
 flow:
 	logic/flow.sh

@@ -1,6 +1,6 @@
 calibration bench: 300 uV rms preamble tone that starts 5 ms after reset
 .param tone_uv=300 tone_start=8.2m
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/savwake_cal.vvp"]
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/savwake_logic.vvp"]
 .include benches/calibration.inc
 
 * chain noise, seeded trrandom sequences at the IC input, at the specification's

@@ -1,6 +1,6 @@
 calibration bench: 30 uV rms preamble tone that starts 0.8 ms after reset
 .param tone_uv=30 tone_start=4m
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/savwake_cal.vvp"]
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/savwake_logic.vvp"]
 .include benches/calibration.inc
 
 * chain noise, seeded trrandom sequences at the IC input, at the specification's

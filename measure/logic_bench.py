@@ -103,7 +103,7 @@ def run_case(name, folder, header, netlist, params):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for source, target in ((ROOT / "model/channel.spice", "channel.spice"), (params, "params.spice"),
-                           (ROOT / "build/logic/savwake_cal.vvp", "savwake_cal.vvp"),
+                           (ROOT / "build/logic/savwake_logic.vvp", "savwake_logic.vvp"),
                            (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
                             "sky130_fd_sc_hd.spice"),
                            (ROOT / "benches/logic/calibration_model.inc", "calibration_model.inc"),

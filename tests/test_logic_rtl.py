@@ -12,6 +12,24 @@ SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 # every check of the bench prints one line, so a check that did not run shows in the count
 CHECKS = 85
 
+# d_cosim fills pins_in and pins_out from index 0, in the bridge's order
+PIN_ORDER = """`timescale 1ns / 1ps
+module pin_order_tb;
+    logic [0:24] pins_in = {1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 16'h0F35, 4'd3};
+    logic [0:9]  pins_out;
+    savwake_logic_cosim dut (.*);
+    initial begin
+        #1 pins_in[1] = 1'b0;
+        #1;
+        $display("clk %b rst_n %b dout %b recal %b wake_clr %b", dut.logic_top.clk, dut.logic_top.rst_n,
+                 dut.logic_top.dout, dut.logic_top.recal, dut.logic_top.wake_clr);
+        $display("wake_word %h max_errors %0d", dut.logic_top.wake_word, dut.logic_top.max_errors);
+        $display("pins_out %b", pins_out);
+        $finish(0);
+    end
+endmodule
+"""
+
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
@@ -46,3 +64,17 @@ def test_no_check_fails(bench):
     failures = [line for line in lines if line.startswith("FAIL  ")]
     assert not failures, "\n".join(failures)
     assert any(SUMMARY.match(line) and line.endswith(" 0 failed") for line in lines)
+
+
+def test_cosim_pin_order(tmp_path):
+    # held in reset: code 6 (g1 = g2 = 3), vslice, track and acquire high
+    bench = tmp_path / "pin_order_tb.sv"
+    bench.write_text(PIN_ORDER)
+    image = tmp_path / "pin_order.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "pin_order_tb",
+                    *(str(ROOT / "logic" / name) for name in SOURCES[:-1]),
+                    str(ROOT / "logic/savwake_logic_cosim.sv"), str(bench)], check=True)
+    lines = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout.splitlines()
+    assert "clk 0 rst_n 0 dout 1 recal 0 wake_clr 0" in lines
+    assert "wake_word 0f35 max_errors 3" in lines
+    assert "pins_out 1111000110" in lines

@@ -17,7 +17,7 @@ rck ckd clk 1k
 vrst rst 0 pwl(0 0 0.2m 0 0.20001m {vdd})
 
 * controller in d_cosim, outputs through kit buffers and 1 kOhm
-.model controller d_cosim simulation="ivlng" sim_args=["savwake_cal.vvp"]
+.model controller d_cosim simulation="ivlng" sim_args=["savwake_logic.vvp"]
 .include controller.inc
 
 * reference levels from this run's no-signal envelope, held from 0.1 ms
