@@ -25,4 +25,4 @@ if ! "${flow[@]}" run RUN_SCRIPT="$root/logic/flow/corner_slack.tcl" RUN_LOG_NAM
 fi
 
 cd "$root"
-python3 -m measure.flow_report "$work/reports/sky130hd/savwake_cal/base" "$work/logs/sky130hd/savwake_cal/base"
+python3 -m measure.flow_report "$work/reports/sky130hd/savwake_logic/base" "$work/logs/sky130hd/savwake_logic/base"

@@ -1,4 +1,4 @@
-current_design savwake_cal
+current_design savwake_logic
 
 # clock
 set clk_period 1000000.0
@@ -11,14 +11,22 @@ set_timing_derate -late 1.05 -cell_delay
 set_timing_derate -late 1.05 -net_delay
 
 # ports
-set inputs [get_ports {rst_n dout}]
-set outputs [get_ports {g1[*] g2[*] ref_sel cal_done overload}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 $inputs
+set inputs [get_ports {rst_n dout wake_word[*] max_errors[*]}]
+set requests [get_ports {recal wake_clr}]
+set outputs [get_ports {g1[*] g2[*] ref_sel cal_done overload track acquire wake}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [concat $inputs $requests]
 set_load 0.01 $outputs
 
 # The comparator decides within 1 us of the rising edge, and the falling edge reads dout.
+# wake_word and max_errors are held by the microcontroller and are timed in the same way.
 set_input_delay -clock clk -max 1000.0 $inputs
 set_input_delay -clock clk -min 0.0 $inputs
+
+# recal and wake_clr come from the microcontroller's 32.768 kHz domain at any phase of clk and
+# reach only the asynchronous set pins of their catch flip-flops, which two flip-flops bring into
+# the clk domain. No clock relation exists, so no path from these ports is timed. A set that is
+# released near a falling edge is harmless, because the catch flip-flop's D input is then 1.
+set_false_path -from $requests
 
 # The refmux needs 50 us after ref_sel moves, ahead of the next decision.
 set_output_delay -clock clk -max 50000.0 $outputs
