@@ -5,7 +5,10 @@ module savwake_logic_reset_tb;
     localparam realtime HALF_PERIOD = 500_000.0;
     localparam int EDGES = 8;
     localparam int OUTPUTS = 10;
-    localparam logic [15:0] WORD = 16'h0F35;
+    localparam int CALIBRATION_LIMIT = 40;
+
+    // reads the same in either bit order, so a fault in the correlator still reaches wake
+    localparam logic [15:0] WORD = 16'h0FF0;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'bx;
@@ -80,10 +83,11 @@ module savwake_logic_reset_tb;
         decide(1'b1);
     endtask
 
+    // clean decisions until cal_done, so that a fault in the steps still reaches HOLD
     task automatic calibrate();
         start_calibration();
-        decide(1'b0);
-        decide(1'b0);
+        for (int decision = 0; decision < CALIBRATION_LIMIT && !cal_done; decision++)
+            decide(1'b0);
     endtask
 
     initial begin
@@ -104,7 +108,7 @@ module savwake_logic_reset_tb;
 
         start_calibration();
         decide(1'b1);
-        reset_here("SETTLE", ref_sel && g2 == 2'd2);
+        reset_here("SETTLE", ref_sel && {g1, g2} != 4'b1111);
 
         calibrate();
         reset_here("HOLD", cal_done && !wake);

@@ -608,8 +608,7 @@ module savwake_logic_tb;
         restart_logic();
         calibrate();
         send_word(WORD, '0, woke_at);
-        if (!wake)
-            check("wake reached before reset", 1'b0, "no wake");
+        check("wake before reset in HOLD", wake);
         reset_from("HOLD with wake");
     endtask
 

@@ -10,7 +10,7 @@ SOURCES = ["savwake_sync.sv", "savwake_calibration.sv", "savwake_correlator.sv",
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 
 # every check of the bench prints one line, so a check that did not run shows in the count
-CHECKS = 85
+CHECKS = 86
 
 # d_cosim fills pins_in and pins_out from index 0, in the bridge's order
 PIN_ORDER = """`timescale 1ns / 1ps
