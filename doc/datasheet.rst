@@ -1,11 +1,11 @@
 savwake ultrasonic wake-up receiver channel
 ===========================================
 
-savwake is an always-on receiver channel for 40.6 kHz ultrasound, placed in the SKY130 analog subsystem of a low-power microcontroller. It takes a 250 bps on-off-keyed carrier from a PVDF transducer in an off-chip LC tank and delivers a baseband envelope, a comparator decision every millisecond and, with its calibration controller, a settled gain code. It runs from one 1.8 V supply and draws about 10 uA.
+savwake is an always-on receiver channel for 40.6 kHz ultrasound, placed in the SKY130 analog subsystem of a low-power microcontroller. It takes a 250 bps on-off-keyed carrier from a PVDF transducer in an off-chip LC tank and delivers a baseband envelope, a comparator decision every millisecond and, with its wake-up logic, a settled gain code and a wake output when the programmed 16-bit word arrives. It runs from one 1.8 V supply and draws about 10 uA.
 
 The channel is a port to SKY130 at 1.8 V of the 0.6 V, 65 nm weak-inversion self-mixing receiver described in the thesis, section 3.2 (Ultrasonic Wake-up Receiver IC Design). The thesis is K. Yadav, "Ultrasound Data Communications for Ultra-low-power Wake-up in Sensor Nodes", Ph.D. dissertation, Columbia University, 2012.
 
-This release contains the analog channel with its on-chip reference levels and the calibration controller. The 5-bit SAR converter on the envelope and the packet correlator are not part of it.
+This release contains the analog channel with its on-chip reference levels and the wake-up logic (calibration and packet correlator). The 5-bit SAR converter on the envelope is not part of it.
 
 Block diagram
 -------------
@@ -13,7 +13,7 @@ Block diagram
 ::
 
    tank  +-----+  +----------+ cap +------+ cap +------+ cap +-------+  +-------+ env +------------+ dout
-   ------| lna |--| cbamp+sf |-||--| vga1 |-||--| vga2 |-||--| mixer |--| bbamp |-----| comparator |-----> savwake_cal
+   ------| lna |--| cbamp+sf |-||--| vga1 |-||--| vga2 |-||--| mixer |--| bbamp |-----| comparator |-----> savwake_logic
    inp/n +-----+  +----------+     +--+---+     +--+---+     +-------+  +-------+     +-----+------+
                                       g1[1:0]      g2[1:0]                       vslice/vovl - refmux - ref_sel
    ibias -> bias (mirrors every tail current)                                   clk (1 kHz) -+
@@ -57,9 +57,9 @@ A resistive-load NMOS pair in weak inversion (lna) and a second NMOS pair with a
    * - savwake
      - circuits/savwake.spice
      - top level, instances of the blocks above and estimated wire loads
-   * - savwake_cal
-     - logic/savwake_cal.sv
-     - calibration controller (SystemVerilog)
+   * - savwake_logic
+     - logic/savwake_logic.sv
+     - wake-up logic (SystemVerilog), with savwake_calibration, savwake_correlator and the synchronizers of savwake_sync.sv
 
 Pins
 ----
@@ -127,7 +127,44 @@ The pins are those of the subcircuit ``savwake``. The gain settings are drawn as
      - CMOS
      - 1 makes the levels block follow quickly (time constant near 0.2 ms)
 
-The calibration controller ``savwake_cal`` has the ports clk, rst_n (active-low reset) and dout as inputs, and g1[1:0], g2[1:0], ref_sel, cal_done, overload, track and acquire as outputs. Its outputs drive the pins of the same names. acquire is high during reset and until the third falling edge of clk after its release (2 to 3 ms), and track is high from reset until calibration starts.
+The wake-up logic ``savwake_logic`` drives the channel's pins of the same names and takes its other inputs from the microcontroller.
+
+.. list-table:: Ports of savwake_logic
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - the comparator's 1 kHz clock; the logic acts on its falling edge
+   * - rst_n
+     - input
+     - active-low reset, asserted at once and released through two flip-flops on the falling edge
+   * - dout
+     - input
+     - the comparator's decision
+   * - recal, wake_clr
+     - input
+     - requests from the microcontroller's clock domain, caught by an asynchronous set, so that a pulse of one 32.768 kHz period is kept
+   * - wake_word[15:0], max_errors[3:0]
+     - input
+     - the word to wake on, sent most significant bit first, and the number of disagreeing samples it may have
+   * - g1[1:0], g2[1:0], ref_sel
+     - output
+     - gain settings and reference select
+   * - cal_done, overload
+     - output
+     - calibration ended, and ended at code 0 with the input too large
+   * - track, acquire
+     - output
+     - tracking controls of the levels block
+   * - wake
+     - output
+     - the word was received, held until wake_clr
+
+acquire is high during reset and for three falling edges of clk after the logic leaves reset, after recal and after each return to LISTEN that did not end in a match. The logic leaves reset at the second falling edge after rst_n is released, so acquire lasts 4 to 5 ms after reset. track is high from reset until calibration starts and again from each return to LISTEN.
 
 Operating conditions
 --------------------
@@ -295,7 +332,7 @@ The gain code runs from 0 to 6 in steps near 4 dB. The lower three steps raise v
 Calibration
 ~~~~~~~~~~~
 
-``savwake_cal`` acts on the falling edge of clk, half a period after each decision. A receiver that is always on is released from reset in silence, so the controller waits for the preamble tone before it changes anything.
+``savwake_calibration`` acts on the falling edge of clk, half a period after each decision. A receiver that is always on is released from reset in silence, so the controller waits for the preamble tone before it changes anything.
 
 .. list-table:: Calibration states
    :header-rows: 1
@@ -309,15 +346,34 @@ Calibration
      - two decisions in a row are above vslice, then vovl is selected
    * - STEP
      - one decision is read against vovl
-     - a decision above vovl lowers the code by one (to SETTLE), and two clean decisions in a row end the calibration (to HOLD)
+     - a decision above vovl lowers the code by one (to SETTLE), and two clean decisions in a row end the calibration (to HOLD), as does the 16th decision at one code
    * - SETTLE
      - one decision is skipped while env follows the new code
      - after one clock period, to STEP
    * - HOLD
-     - code held, vslice selected, cal_done asserted
-     - reset only
+     - code held, vslice selected, cal_done asserted, correlator running
+     - recal, wake_clr, 96 clean decisions in a row, or 256 decisions after cal_done without a match, each to LISTEN at code 6
 
-The code never goes below 0. Two overloads in a row at code 0 also end the calibration, with cal_done and overload both asserted, because the input is then too large for any code. In the testbenches the controller runs in ngspice's d_cosim with Icarus Verilog, and its outputs reach the channel through kit standard-cell buffers (sky130_fd_sc_hd__buf_2) at transistor level. The calibration testbenches start from a supply ramp with every node at 0 V.
+The code never goes below 0. Two overloads in a row at code 0 also end the calibration, with cal_done and overload both asserted, because the input is then too large for any code. The limit of 16 decisions at one code ends the calibration too, with overload asserted if the code is 0, because an envelope that sits on the overload level would otherwise keep the code in STEP. A return to LISTEN clears cal_done and overload, selects vslice and raises track, so that a later packet from another distance is calibrated afresh. recal restarts the calibration from any state.
+
+The correlator runs from cal_done until the return to LISTEN. It shifts each decision into a 64-sample window and compares the window with wake_word, four samples a bit and most significant bit first, leaving out the first sample of each bit, where env may still be moving. It compares once 64 decisions have entered since cal_done, and asserts wake when at most the effective max_errors of the 48 compared samples disagree. Because the first sample of each bit is left out, a word behind a preamble is matched at the third sample of its last bit.
+
+.. list-table:: Wake word rules
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Rule
+     - Value
+   * - legal word
+     - 4 to 12 ones; with any other word wake is never asserted
+   * - effective max_errors
+     - max_errors, at most 7 and at most 3 times the smaller of the word's counts of ones and zeros, less 1
+   * - packet
+     - a preamble of at least 20 ms of tone, then the word at 250 bps, starting with a 0 so that the end of the preamble is seen
+
+A continuous tone disagrees with a word in 3 samples for each of its zeros, and silence in 3 for each of its ones, so a legal word is never matched by either. Note that a word shifted by one bit behind the preamble differs from the word in at most one bit (3 samples), so it is matched whenever the effective max_errors is 3 or more.
+
+In the testbenches the logic runs in ngspice's d_cosim with Icarus Verilog, and its outputs reach the channel through kit standard-cell buffers (sky130_fd_sc_hd__buf_2) at transistor level. The calibration testbenches start from a supply ramp with every node at 0 V.
 
 .. figure:: calibration.png
 
@@ -328,7 +384,7 @@ Electrical characteristics
 
 The tables give the specification's rows and the project's own design rows, each with its limit and its figure at the three corners. Where a row is judged over mismatch samples, the column gives the range of the samples. The comparator offset rows give the mean less and plus three sigma.
 
-The Netlist column says what the testbench simulated. Every block is simulated at transistor level from its schematic netlist, with estimated wire loads, except the lna and cbamp, which are drawn. Wherever a testbench contains them, they are simulated from a C-only extraction of their layout ("extracted lna and cbamp"). Rows marked model come from the Verilog-A model against the transistors, and rows marked logic from the controller's Icarus benches and its OpenROAD flow. Noise comes from ngspice's .noise analysis, because ngspice devices are silent in transient, so every noise figure of a clocked path is an estimate.
+The Netlist column says what the testbench simulated. Every block is simulated at transistor level from its schematic netlist, with estimated wire loads, except the lna and cbamp, which are drawn. Wherever a testbench contains them, they are simulated from a C-only extraction of their layout ("extracted lna and cbamp"). Rows marked model come from the Verilog-A model against the transistors, and rows marked logic from the wake-up logic's Icarus benches and its OpenROAD flow. Noise comes from ngspice's .noise analysis, because ngspice devices are silent in transient, so every noise figure of a clocked path is an estimate.
 
 .. written by doc/table.py (characteristics), edit that script rather than this table
 
@@ -944,7 +1000,7 @@ Behavioural model
 
 Agreement with the transistors is the model_agreement row, carrier-band gain at code 6 at each corner. The model leaves out the vga's rise in gain before its output limit (each diode load carries its side's current less the branch current, so its resistance rises as that side's current falls), so large tones settle one code lower on the transistors than around the model. The noise sources act in .noise only, because ngspice runs devices silent in transient; the sensitivity row computes the square law's signal-by-noise and noise-by-noise terms from them.
 
-The logic bench runs ``savwake_cal`` in d_cosim around the model at tt, one deck a case, and counts the cases that break what they must hold.
+The logic bench runs ``savwake_logic`` in d_cosim around the model at tt, one deck a case, and counts the cases that break what they must hold.
 
 .. written by doc/table.py (logic cases), edit that script rather than this table
 
@@ -1067,7 +1123,7 @@ Every capacitor is the kit's MIM capacitor (cap_mim_m3_1). Three MIM couplings, 
 Not in this release
 -------------------
 
-The 5-bit SAR on the envelope and the packet correlator follow in a later release, as the specification says; they are listed in ``signoff/pending``.
+The 5-bit SAR on the envelope follows in a later release, as the specification says; it is listed in ``signoff/pending``.
 
 Licence
 -------

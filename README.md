@@ -1,6 +1,6 @@
 # savwake
 
-savwake is an always-on 40.6 kHz ultrasonic wake-up receiver channel for the SKY130 analog subsystem of a low-power microcontroller. A PVDF transducer in an off-chip LC tank drives a weak-inversion differential carrier-band amplifier. A Gilbert cell multiplies the carrier with itself, so its baseband output is the square of the envelope of the 250 bps on-off-keyed carrier. A two-stage Miller op-amp filters and amplifies that envelope, and a StrongARM comparator clocked at 1 kHz decides each sample against a slice level or an overload level. A small SystemVerilog controller sets the gain code from the comparator's decisions, and a levels block makes the slice and overload levels on chip by tracking the silent envelope.
+savwake is an always-on 40.6 kHz ultrasonic wake-up receiver channel for the SKY130 analog subsystem of a low-power microcontroller. A PVDF transducer in an off-chip LC tank drives a weak-inversion differential carrier-band amplifier. A Gilbert cell multiplies the carrier with itself, so its baseband output is the square of the envelope of the 250 bps on-off-keyed carrier. A two-stage Miller op-amp filters and amplifies that envelope, and a StrongARM comparator clocked at 1 kHz decides each sample against a slice level or an overload level. Small SystemVerilog logic sets the gain code from the comparator's decisions and raises wake when the programmed word arrives, and a levels block makes the slice and overload levels on chip by tracking the silent envelope.
 
 The design is a port of a published 0.6 V, 65 nm weak-inversion self-mixing receiver to SKY130 at 1.8 V. It runs from 1.7 to 1.9 V and 0 to 70 C.
 
@@ -8,7 +8,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 
 ```
  tank  +-----+  +----------+ cap +------+ cap +------+ cap +-------+  +-------+ env +------------+ dout
- ------| lna |--| cbamp+sf |-||--| vga1 |-||--| vga2 |-||--| mixer |--| bbamp |-----| comparator |-----> savwake_cal
+ ------| lna |--| cbamp+sf |-||--| vga1 |-||--| vga2 |-||--| mixer |--| bbamp |-----| comparator |-----> savwake_logic
  inp/n +-----+  +----------+     +--+---+     +--+---+     +-------+  +-------+     +-----+------+
                                     g1[1:0]      g2[1:0]                       vslice/vovl - refmux - ref_sel
  ibias -> bias (mirrors every tail current)                                   clk (1 kHz) -+
@@ -26,7 +26,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 | refmux | `circuits/refmux.spice` | transmission gates that take the levels from the pins or from the levels block, then select the slice or overload level |
 | levels | `circuits/levels.spice` | on-chip slice and overload levels, tracked from the silent envelope (fast while acquire is high, slowly while track is high, held otherwise) |
 | top | `circuits/savwake.spice` | the channel, instantiating the blocks above |
-| savwake_cal | `logic/savwake_cal.sv` | calibration controller, run in d_cosim by the calibration benches; also drives track and acquire |
+| savwake_logic | `logic/savwake_logic.sv` | wake-up logic (calibration, packet correlator, synchronizers), run in d_cosim by the calibration benches; also drives track, acquire and wake |
 
 ## Results
 
@@ -136,8 +136,8 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 |---|---|
 | `make test` | builds the logic, runs the pytest tests of the measurements, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make run` | runs the ook bench at tt and writes `build/ook_tt.png`, the envelope with the comparator's decisions |
-| `make` | builds the controller's Icarus image, the lna and cbamp GDS (`layout/draw.py`) and the Verilog-A model (`build/model/savwake.osdi`, with OpenVAF) |
-| `make flow` | runs the kit's stock OpenROAD flow on the controller (`logic/flow.sh`); its `make lvs` is left out because it fails as installed |
+| `make` | builds the logic's Icarus image, the lna and cbamp GDS (`layout/draw.py`) and the Verilog-A model (`build/model/savwake.osdi`, with OpenVAF) |
+| `make flow` | runs the kit's stock OpenROAD flow on the wake-up logic (`logic/flow.sh`); its `make lvs` is left out because it fails as installed |
 | `make crossings` | runs the crossings of the ranges, outside CI |
 | `make drift` | trims the bench levels once at 27 C and 1.8 V and runs the pattern at the ends of temperature and supply, with those levels and with the on-chip ones, outside CI |
 
