@@ -225,3 +225,112 @@ module baseband(inp, inn, out, vss);
         I(out, vss) <+ (V(out, vss) - V(y, vss))/rop;
     end
 endmodule
+
+// envelope form of the carrier band and mixer, for runs far longer than a carrier-level
+// simulation allows. amp is the rms carrier across the tank; each stage passes the
+// fundamental of a sine through its own large-signal law, and the mixer gives the mean of
+// its square law over a carrier period. the chain's noise enters as an amplitude noise
+// (the in-phase noise at the carrier) and as the noise's own power, whose square the mixer
+// turns into a pedestal and its spread.
+module envelope(amp, noise_amp, noise_power, g11, g10, g21, g20, vdd, vss, outp, outn);
+    inout amp, noise_amp, noise_power, g11, g10, g21, g20, vdd, vss, outp, outn;
+    electrical amp, noise_amp, noise_power, g11, g10, g21, g20, vdd, vss, outp, outn;
+
+    parameter real lna_gain = 10 from (0:inf);
+    parameter real lna_vlin = 0.067 from (0:inf);
+    parameter real cbamp_gain = 6 from (0:inf);
+    parameter real cbamp_vlin = 0.067 from (0:inf);
+    parameter real vga1_gain0 = 1.5 from (0:inf);
+    parameter real vga1_gain1 = 2.4 from (0:inf);
+    parameter real vga1_gain2 = 3.6 from (0:inf);
+    parameter real vga1_gain3 = 5.0 from (0:inf);
+    parameter real vga2_gain0 = 1.5 from (0:inf);
+    parameter real vga2_gain1 = 2.4 from (0:inf);
+    parameter real vga2_gain2 = 3.6 from (0:inf);
+    parameter real vga2_gain3 = 5.0 from (0:inf);
+    parameter real vmax0 = 0.27 from (0:inf);
+    parameter real vmax1 = 0.89 from (0:inf);
+    parameter real vmax2 = 0.89 from (0:inf);
+    parameter real vmax3 = 0.88 from (0:inf);
+    parameter real a2 = 50e-6 from (0:inf);
+    parameter real vlin = 0.09 from (0:inf);
+    parameter real vcm = 1.4;
+    parameter real rout = 2e6 from (0:inf);
+    parameter real pole = 10e3 from (0:inf);
+    parameter real power = 0 from [0:inf);
+    parameter real vswitch = 0.05 from (0:inf);
+
+    real b11, b10, b21, b20, gain1, gain2, limit1, limit2, cout;
+    real peak, lna_out, cbamp_out, vga1_out, vga2_out, linear, compression, total, square;
+
+    // fundamental of tanh(x sin(theta)), midpoint rule over a quarter period
+    analog function real fundamental;
+        input x;
+        real x, sum, angle;
+        integer index;
+        begin
+            sum = 0;
+            for (index = 0; index < 16; index = index + 1) begin
+                angle = (index + 0.5)*`M_PI/32;
+                sum = sum + tanh(x*sin(angle))*sin(angle);
+            end
+            fundamental = sum/8;
+        end
+    endfunction
+
+    // mean of tanh^2(x sin(theta)) over a period
+    analog function real mean_square;
+        input x;
+        real x, sum, angle;
+        integer index;
+        begin
+            sum = 0;
+            for (index = 0; index < 16; index = index + 1) begin
+                angle = (index + 0.5)*`M_PI/32;
+                sum = sum + pow(tanh(x*sin(angle)), 2);
+            end
+            mean_square = sum/16;
+        end
+    endfunction
+
+    analog begin
+        cout = 1/(4*`M_PI*pole*rout);
+
+        // gain bits, as in the vga
+        b11 = 0.5*(1 + tanh((V(g11, vss) - 0.5*V(vdd, vss))/vswitch));
+        b10 = 0.5*(1 + tanh((V(g10, vss) - 0.5*V(vdd, vss))/vswitch));
+        b21 = 0.5*(1 + tanh((V(g21, vss) - 0.5*V(vdd, vss))/vswitch));
+        b20 = 0.5*(1 + tanh((V(g20, vss) - 0.5*V(vdd, vss))/vswitch));
+        gain1 = (1 - b11)*(1 - b10)*vga1_gain0 + (1 - b11)*b10*vga1_gain1 + b11*(1 - b10)*vga1_gain2 + b11*b10*vga1_gain3;
+        gain2 = (1 - b21)*(1 - b20)*vga2_gain0 + (1 - b21)*b20*vga2_gain1 + b21*(1 - b20)*vga2_gain2 + b21*b20*vga2_gain3;
+        limit1 = (1 - b11)*(1 - b10)*vmax0 + (1 - b11)*b10*vmax1 + b11*(1 - b10)*vmax2 + b11*b10*vmax3;
+        limit2 = (1 - b21)*(1 - b20)*vmax0 + (1 - b21)*b20*vmax1 + b21*(1 - b20)*vmax2 + b21*b20*vmax3;
+
+        // carrier amplitude through the stages
+        peak = sqrt(2)*(V(amp, vss) + V(noise_amp, vss));
+        lna_out = lna_gain*lna_vlin*fundamental(peak/lna_vlin);
+        cbamp_out = cbamp_gain*cbamp_vlin*fundamental(lna_out/cbamp_vlin);
+        vga1_out = limit1*fundamental(gain1*cbamp_out/limit1);
+        vga2_out = limit2*fundamental(gain2*vga1_out/limit2);
+
+        // the noise's power follows the chain's large-signal gain
+        linear = lna_gain*cbamp_gain*gain1*gain2;
+        if (abs(peak) > 1e-12)
+            compression = vga2_out/(linear*peak);
+        else
+            compression = 1;
+        total = vga2_out*vga2_out + 2*pow(linear*compression, 2)*(power + V(noise_power, vss));
+
+        // square law over a period; a negative power is the noise's spread below its mean
+        if (total >= 0)
+            square = mean_square(sqrt(total)/vlin);
+        else
+            square = -mean_square(sqrt(-total)/vlin);
+
+        // square law and loads, as in the mixer
+        I(outp, outn) <+ 0.5*a2*vlin*vlin*square;
+        I(outp) <+ (V(outp) - vcm)/rout;
+        I(outn) <+ (V(outn) - vcm)/rout;
+        I(outp, outn) <+ ddt(cout*V(outp, outn));
+    end
+endmodule

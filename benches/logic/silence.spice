@@ -1,5 +1,8 @@
-logic bench case: no tone after reset: the controller must keep listening at code 6
-.param tone_uv=0 tone_start=1m tone_stop=31m
-.tran 0.5u 30m 0 0.5u
-.include calibration_model.inc
+logic bench case: silence after reset
+* expect: calibrations=0 wake=0
+.include case.inc
+.param tone_uv=0
+.tran 1u 30m 0 50u
+xtop vdd 0 amp noise_amp noise_power ibias clk vslice vovl sel g11 g10 g21 g20 env dout ext trk acq
++ savwake_envelope_pins
 .end

@@ -1,5 +1,8 @@
-logic bench case: 10 uV rms preamble tone from 1 ms
-.param tone_uv=10 tone_start=1m tone_stop=31m
-.tran 0.5u 30m 0 0.5u
-.include calibration_model.inc
+logic bench case: 10 uV rms preamble tone, 61 mV above the silent mean at code 6
+* expect: calibrations=1 code=6 overload=0 settle_ms<=16 window=1 wake=0
+.include case.inc
+.param tone_uv=10 tone_start=6m tone_stop=1
+.tran 1u 36m 0 50u
+xtop vdd 0 amp noise_amp noise_power ibias clk vslice vovl sel g11 g10 g21 g20 env dout ext trk acq
++ savwake_envelope_pins
 .end

@@ -1,5 +1,8 @@
-logic bench case: 3 mV rms preamble tone from 1 ms, too large for code 0
-.param tone_uv=3000 tone_start=1m tone_stop=31m
-.tran 0.5u 30m 0 0.5u
-.include calibration_model.inc
+logic bench case: 3 mV rms tone, too large for code 0
+* expect: calibrations=1 code=0 overload=1 settle_ms<=16 above_ovl=1 wake=0
+.include case.inc
+.param tone_uv=3000 tone_start=6m tone_stop=1
+.tran 1u 36m 0 50u
+xtop vdd 0 amp noise_amp noise_power ibias clk vslice vovl sel g11 g10 g21 g20 env dout ext trk acq
++ savwake_envelope_pins
 .end
