@@ -142,9 +142,9 @@ The plan was reviewed twice by reading and hand calculation, once before design 
    * - F3
      - The logic bench expected a settled code of every tone case and accepted overload at code 0 without a look at the envelope, so a controller that reads every decision in STEP as overload passed.
      - serious
-     - Each case is to state its own result; this comes with the wake-up logic.
-     - logic bench, with a planted fault that reads dout as 1 in STEP
-     - not yet built
+     - Each case of the logic bench states its own result in its deck (code range, overload, settling time, the envelope between the levels or above the overload level, wake and its time).
+     - row logic_bench; the planted fault step_reads_overload, which reads every decision in STEP as an overload
+     - yes
    * - F4
      - The model was compared with the transistors at small signal only, and a 300 uV tone settles one code lower on the transistors than around the model.
      - serious
@@ -154,9 +154,9 @@ The plan was reviewed twice by reading and hand calculation, once before design 
    * - F5
      - The controller never leaves HOLD, and an envelope on the overload level keeps it in STEP at code 0.
      - serious
-     - Returns from HOLD to LISTEN and a limit on STEP at one code come with the wake-up logic.
-     - logic bench cases
-     - not yet built
+     - HOLD returns to LISTEN on recal, wake_clr, 96 clean decisions or 256 decisions without a match, and STEP ends after 16 decisions at one code.
+     - logic bench cases tone_stops, on_overload, recal_in_calibration, wake_clear, interferer and two_packets; the Icarus bench of the rules
+     - yes
    * - F6
      - At the specified sensitivity the mean envelope step is at or below the 40 mV slice, so no mark is decided at ff_hot.
      - serious
@@ -166,9 +166,9 @@ The plan was reviewed twice by reading and hand calculation, once before design 
    * - F7
      - OpenSTA keeps times in float32, so at a 1 ms period every slack is a multiple of 58 ps and the 5% derate falls below one step.
      - minor
-     - Hold is to be timed with a second constraint file at a short period; this comes with the wake-up logic.
+     - Hold is timed with a second constraint file at a 1 us period, setup at the 1 kHz clock.
      - row logic_hold_slack
-     - not yet built
+     - yes
    * - F8
      - Nothing checks the common centroid: rows swapped to AABB still pass DRC and LVS.
      - serious
@@ -215,8 +215,8 @@ The plan was reviewed twice by reading and hand calculation, once before design 
      - With track dropped at the first tone decision, a continuous interferer cycles the controller through calibration and timeout while a downward droop walks the slice onto the silent mean, after which silence reads as tone for good.
      - critical
      - An acquire input for fast tracking after reset (and, with the wake-up logic, after recal and each return to LISTEN without a match); track is lowered only at the second tone decision; the hold may move only upward.
-     - levels block rows levels_hold_drift and levels_track_tau; logic bench cases with an interferer then silence come with the wake-up logic
-     - in part
+     - levels block rows levels_hold_drift and levels_track_tau; the logic bench case interferer, on the on-chip levels, in which a 30 uV interferer runs through a hold timeout and a packet after it is decoded
+     - yes
    * - W2
      - A slice 30 mV above the mean leaves 16 mV after the comparator's offset, 3.4 standard deviations of the silent envelope at ss_cold.
      - major
@@ -226,15 +226,15 @@ The plan was reviewed twice by reading and hand calculation, once before design 
    * - W3
      - The correlator would accept a continuous tone for a word with few zeros and silence for a word with few ones.
      - major
-     - Legal words and the clamp of max_errors come with the correlator.
-     - logic bench cases
-     - not yet built
+     - A legal word holds 4 to 12 ones, and max_errors is clamped to at most 7 and below 3 times the smaller count.
+     - logic bench cases tone_fewest_zeros, silence_fewest_ones, word_wrong, word_shifted, errors_at_limit and errors_over_limit; the planted fault correlator_bit_order
+     - yes
    * - W4
      - clk and sar_clk are asynchronous; a one-period wake_clr is caught only sometimes, and a synchronized clk edge pushes sar_valid late.
      - major
-     - Asynchronous-set capture and the SAR timing come with the wake-up logic and the SAR.
-     - logic bench cases; the SAR row
-     - not yet built
+     - recal and wake_clr are caught by flip-flops that they set asynchronously, then brought into the clk domain through two flip-flops; the SAR timing comes with the SAR.
+     - logic bench case wake_clear (a 30.5 us pulse) and the Icarus bench's pulses at six phases against clk; the SAR row is not yet built
+     - in part
    * - W5
      - Noise sources, internal-level runs, phases, a free-running sar_clk and a transistor packet would push CI past 30 minutes.
      - major

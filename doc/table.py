@@ -137,25 +137,21 @@ def gain_codes(root, run):
 
 def logic_cases(root, run):
     sys.path.insert(0, str(ROOT))
-    from measure.logic_bench import CASES
+    from measure.logic_bench import CASES, EXPECT, case_names
 
-    holds = {
-        "listen": "no calibration starts: code 6, cal_done low",
-        "settle": "cal_done asserted and the code settled within 16 ms of the tone, with env between "
-                  "the levels from 2 ms later, or overload asserted at code 0",
-        "finish": "cal_done asserted and the code settled within 16 ms of the tone",
-    }
     text = (root / "savwake/spec/logic/tt/command.log").read_text()
     results = {name: ("failed: " if failed else "") + summary
                for name, failed, summary in re.findall(r"^case (\w+)( failed)?: (.*)$", text, re.MULTILINE)}
     body = []
-    for name, (kind, start) in CASES.items():
+    for name in case_names():
         if name not in results:
             raise SystemExit(f"logic bench: no result for case {name}")
-        body.append([name, f"{holds[kind]}; tone from {start * 1e3:g} ms" if kind != "listen" else holds[kind],
-                     results[name], run])
-    header = ["Case", "Must hold", "Result", "Run"]
-    return list_table("Logic bench cases, around the model at tt", header, body, [12, 40, 30, 18])
+        lines = (CASES / f"{name}.spice").read_text().splitlines()
+        expected = " ".join(match.group(1) for match in map(EXPECT.match, lines) if match)
+        title = lines[0].split(": ", 1)[-1]
+        body.append([name, title, expected, results[name], run])
+    header = ["Case", "Stimulus", "Expected", "Result", "Run"]
+    return list_table("Logic bench cases, around the model's envelope form at tt", header, body, [10, 26, 22, 28, 14])
 
 
 def replace(document, name, text):
