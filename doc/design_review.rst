@@ -196,9 +196,9 @@ The plan was reviewed twice by reading and hand calculation, once before design 
    * - F12
      - The supply bench fed 500 nA from t = 0 while vdd ramped, and the reference levels had no source impedance.
      - minor
-     - ibias ramps with vdd wherever the supply ramps, and the levels reach the pins through 10 kOhm in every bench of the transistor channel. The logic bench's decks around the model still drive them directly; they follow with the wake-up logic.
+     - ibias ramps with vdd wherever the supply ramps, and the levels reach the pins through 10 kOhm in every bench of the transistor channel. The logic bench's decks take them through 10 kOhm too.
      - the benches
-     - in part
+     - yes
    * - F13
      - The worst noise crossing was ss at 70 C, and the mixer tail's headroom had no row.
      - minor
