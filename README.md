@@ -26,13 +26,14 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 | refmux | `circuits/refmux.spice` | transmission gates that take the levels from the pins or from the levels block, then select the slice or overload level |
 | levels | `circuits/levels.spice` | on-chip slice and overload levels, tracked from the silent envelope (fast while acquire is high, slowly while track is high, held otherwise) |
 | top | `circuits/savwake.spice` | the channel, instantiating the blocks above |
+| model | `model/savwake.va`, `model/channel.spice`, `model/envelope.spice` | Verilog-A model of the channel, in a carrier form and an envelope form |
 | savwake_logic | `logic/savwake_logic.sv` | wake-up logic (calibration, packet correlator, synchronizers), run in d_cosim by the calibration benches; also drives track, acquire and wake |
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 2a9db65 (2026-12-23), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists the SAR and the packet correlator, which the specification leaves to a later release, and one crossing row outside CI.
+The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 243f649 (2026-12-23), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists the SAR, which the specification leaves to a later release, and one crossing row outside CI.
 
-The ook, calibration and noise benches carry the chain's own noise in transient, as a seeded source at the IC input sized from .noise (the calibration benches use the specification's 32 nV/rtHz, because d_cosim runs once a deck), and trim their levels from the noisy silent envelope. That noise is an estimate, since ngspice devices are silent in transient. The main_internal rows run the same pattern from a supply ramp with the on-chip levels of the levels block and no level from the bench.
+The ook, calibration and noise benches carry the chain's own noise in transient, as a seeded source at the IC input sized from .noise (the calibration benches use the specification's 32 nV/rtHz, because d_cosim runs once a deck), and trim their levels from the noisy silent envelope. The source is a Verilog-A sequence of Gaussian samples every 1 us joined by straight lines (`benches/noise_sequence.va`), seeded from the run's seed, which sets no breakpoints and is flat within 0.5 dB up to the carrier band's 137 kHz pole. That noise is an estimate, since ngspice devices are silent in transient. The main_internal rows run the same pattern from a supply ramp with the on-chip levels of the levels block and no level from the bench. The logic rows come from `savwake_logic` in d_cosim around the model's envelope form with the chain's noise at its input (26 cases, each with its own expected result), from the Icarus reset test and from the OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -40,47 +41,47 @@ The ook, calibration and noise benches carry the chain's own noise in transient,
 | gain_range | at least 24 dB | 26.29 | 26.14 | 26.96 | met |
 | gain_monotonic | at least 0.1 dB | 3.92 | 3.962 | 3.992 | met |
 | input_noise | at most 32 nV/rtHz | 25.32 | 23.38 | 29.04 | met |
-| main_tt_swing | at least 80 mV | 580.7 |  |  | met |
+| main_tt_swing | at least 80 mV | 591.2 |  |  | met |
 | main_tt_errors | at most 0 | 0 |  |  | met |
-| main_swing | at least 80 mV | 580.7 | 1033 | 189 | met |
+| main_swing | at least 80 mV | 591.2 | 1036 | 194.6 | met |
 | main_errors | at most 0 | 0 | 0 | 0 | met |
 | comparator_offset (30 samples) | -20 to 20 mV | -9.521 to 9.688 |  |  | met |
 | opamp_phase_margin | at least 55 deg | 67.85 | 72.72 | 63.09 | met |
 | reference_buffer_phase_margin | at least 55 deg | 73.07 | 73.14 | 73.41 | met |
 | startup | at most 2 ms | 0.515 | 0.709 | 0.511 | met |
 | calibration_30uv_settle | at most 16 ms | 0 |  |  | met |
-| calibration_30uv_window | at least 0 mV | 293.3 |  |  | met |
+| calibration_30uv_window | at least 0 mV | 279.3 |  |  | met |
 | calibration_300uv_settle | at most 16 ms | 10.8 |  |  | met |
-| calibration_300uv_window | at least 0 mV | 318.4 |  |  | met |
+| calibration_300uv_window | at least 0 mV | 314.8 |  |  | met |
 | supply_current | at most 11 uA | 10.17 |  |  | met |
 | model_agreement | at most 1 dB | 0.0195 | 0.0394 | 0.0166 | met |
 | sensitivity (stretch) | at most 19 uV rms | 7.567 | 6.524 | 9.288 | met |
 | logic_bench | at most 0 | 0 |  |  | met |
 | logic_reset | at most 0 | 0 |  |  | met |
-| logic_setup_slack | at least 0 ns | 449997.0 |  |  | met |
-| logic_hold_slack | at least 0 ns | 0.2328 |  |  | met |
+| logic_setup_slack | at least 0 ns | 449996.4 |  |  | met |
+| logic_hold_slack | at least 0 ns | 0.1552 |  |  | met |
 | logic_route | at most 0 | 0 |  |  | met |
 
-The 30 uV tone settles in 0 ms because code 6 already holds its envelope between the two levels. The 300 uV tone steps the code from 6 to 1, one step every two clock periods. The logic slack figures are the worse of the slow and fast corners, with outputs launched on the falling edge of the 1 kHz clock. The supply bench, the loop benches and the comparator benches contain no lna or cbamp, so their figures are schematic only. The comparator offset rows give the mean less and plus three sigma. A comparator offset run ends at its first low decision; that changes ngspice's time steps, and with them which of two neighbouring 0.5 mV ramp steps a sample first reads low on, so some samples moved by 0.5 to 3.5 mV against the earlier full-length runs and the 3-sigma figures by up to 4 mV.
+The 30 uV tone settles in 0 ms because code 6 already holds its envelope between the two levels. The 300 uV tone steps the code from 6 to 1, one step every two clock periods; around the model's envelope form the same tone settles at code 2. The logic slack figures are the worse of the slow and fast corners, with outputs launched on the falling edge of the 1 kHz clock. The supply bench, the loop benches and the comparator benches contain no lna or cbamp, so their figures are schematic only. The comparator offset rows give the mean less and plus three sigma. A comparator offset run ends at its first low decision; that changes ngspice's time steps, and with them which of two neighbouring 0.5 mV ramp steps a sample first reads low on, so some samples moved by 0.5 to 3.5 mV against the earlier full-length runs and the 3-sigma figures by up to 4 mV.
 
 The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_swing_mismatch (3 samples) | at least 80 mV | 472.9 to 609.8 |  |  | met |
+| main_swing_mismatch (3 samples) | at least 80 mV | 459.1 to 657 |  |  | met |
 | main_errors_mismatch (3 samples) | at most 0 | 0 |  |  | met |
-| main_internal_swing | at least 80 mV | 588 | 1034 | 194.2 | met |
+| main_internal_swing | at least 80 mV | 598.7 | 1046 | 197.4 | met |
 | main_internal_errors | at most 0 | 0 | 0 | 0 | met |
 | main_phase25_errors | at most 0 | 0 |  |  | met |
 | main_phase50_errors | at most 0 | 0 |  |  | met |
 | main_phase75_errors | at most 0 | 0 |  |  | met |
-| mixer_noise_ratio | at most 0.4 | 0.2763 | 0.2467 | 0.3262 | met |
-| overload_headroom | at least 0 mV | 281.2 | 188.9 | 372.9 | met |
-| slice_noise_margin | at least 6 sigma | 11.23 | 7.278 | 25.48 | met |
+| mixer_noise_ratio | at most 0.4 | 0.2765 | 0.2469 | 0.326 | met |
+| overload_headroom | at least 0 mV | 275.9 | 180.4 | 370.6 | met |
+| slice_noise_margin | at least 6 sigma | 9.829 | 6.247 | 22.2 | met |
 | mixer_tail_margin | at least 0 mV | 124.5 | 133.9 | 104.2 | met |
 | lna_tail_margin | at least 0 mV | 235.8 | 244.3 | 215.8 | met |
 | lna_input_bias | -20 to 20 mV | 0 | 0 | 0 | met |
-| envelope_ripple | at most 5 mV | 3.263 | 2.387 | 1.886 | met |
+| envelope_ripple | at most 5 mV | 2.595 | 2.627 | 1.567 | met |
 | mismatch_carrier_gain (30 samples) | at least 55 dB | 61.59 to 63.49 |  | 58.05 to 59.98 | met |
 | mismatch_v0 (30 samples) | 0.45 to 0.7 V | 0.5104 to 0.6005 | 0.4737 to 0.5749 | 0.5486 to 0.6277 | met |
 | comparator_offset_corners (10 samples) | -20 to 20 mV |  | -7.554 to 10.05 | -10.65 to 14.65 | met |
@@ -103,8 +104,9 @@ The project's own rows, from the same run:
 | levels_track_tau | at least 0.5 s | 0.8181 | 0.8544 | 0.7379 | met |
 | levels_hold_drift | 0 to 5 mV | 0.0549 | 0.0377 | 1.463 | met |
 | levels_current | at most 0.2 uA | 0.07593 |  |  | met |
+| envelope_model_error | -1 to 1 dB | 0.09832 |  |  | met |
 
-slice_noise_margin is the on-chip slice's height above the noisy silent mean in standard deviations of the silent envelope (5.55, 8.11 and 2.58 mV at tt, ss_cold and ff_hot in this run's noise bench). The bench's 40 mV slice gives 7.2, 4.9 and 15.5 of them. The ss_cold ripple is read from an envelope near the op-amp's upper limit, where the ripple is compressed, so it says little about the filter.
+slice_noise_margin is the on-chip slice's height above the noisy silent mean in standard deviations of the silent envelope (6.31, 9.31 and 2.94 mV at tt, ss_cold and ff_hot in this run's noise bench). The bench's 40 mV slice gives 6.3, 4.3 and 13.6 of them. The ss_cold ripple is read from an envelope near the op-amp's upper limit, where the ripple is compressed, so it says little about the filter.
 
 ### Drawn core
 
@@ -126,7 +128,7 @@ The extracted core gains about 1 dB at ff_hot and loses 0.9 nV/rtHz of noise the
 
 ### Run time
 
-CI took 1098 s of wall time on eight cores and 7,487 s of CPU (user time, `.ci/run` under `/usr/bin/time` on a clean clone of commit 2a9db65, all three configurations and their planted faults). The channel's rows took 923 s of wall time and its four planted faults 128 s. The largest parts, by each run folder's file times with eight runs sharing the cores, are the six ook runs (about 340 s each), the three ook_internal runs (about 320 s each), the two calibration decks (570 and 670 s), the three phase decks (about 290 s each) and the 60 comparator offset runs (about 880 s in all). A machine with two cores would take a little over an hour.
+CI took 1069 s of wall time on eight cores and 6,632 s of CPU (user time, `.ci/run` under `/usr/bin/time` on a clean clone of commit 243f649, all three configurations and their planted faults). The channel's rows took 796 s of wall time and its six planted faults 240 s, three of which run the whole logic bench again. The largest parts, by each run folder's file times with eight runs sharing the cores, are the six ook runs (about 240 s each), the three ook_internal runs (about 260 s each), the 60 comparator offset runs (about 880 s in all), the two calibration decks (410 and 500 s) and the three phase decks (about 230 s each). The logic bench takes about 340 s of CPU a run, 135 s of it in the interferer case on the on-chip levels. A machine with two cores would take about an hour.
 
 ## Use
 
