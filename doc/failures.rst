@@ -190,3 +190,18 @@ Noise triples the transient's run time
 
 Held noise sequence underestimated the pedestal
    The held 2 us sequence behind its 0.5 MHz pole was 1.5 dB down at the cbamp's 137 kHz pole and fell faster above it, where the chain still passes noise through the pole's first-order slope. The silent envelope's pedestal was 43.3, 68.1 and 18.3 mV at tt, ss_cold and ff_hot (noise bench, CI run of 2a9db65), against about 50, 78 and 22 mV from the square law and .noise. The 1 us sequence joined by straight lines is 0.5 dB down at 137 kHz and gives 48.6, 76.6 and 20.6 mV, with silent spreads of 6.31, 9.31 and 2.94 mV (noise bench, ``signoff sim`` at each corner). slice_noise_margin falls from 7.28 to 6.25 standard deviations at ss_cold, which still meets its row.
+
+Logic bench
+-----------
+
+Carrier-level cases out of the CPU budget
+   A 30 ms calibration case around the carrier-level model took 26.6 s of CPU without noise and 38.8 s with the chain's noise source at its input (tt, 62,413 and 108,204 time points; 21.2 s without the seven transistor-level standard-cell buffers). The logic bench's cases need about 2 s of simulated time, and CI runs the bench four times, once clean and once for each planted logic fault, which would take several thousand seconds of CPU. The cases now run around the model's envelope form, which simulates no carrier; 26 cases, the parameter runs and the check against the carrier form take about 340 s of CPU (CI run of 243f649).
+
+Envelope form rang under trapezoidal integration
+   The first envelope-form case took 20 iterations for each time point, 106,742 in all, and 20 s of CPU for 16 ms (tt, probe deck not kept in the repository). With 20 us steps, trapezoidal integration rang on the baseband module's op-amp loop, whose unity-gain frequency is 3.6 MHz. The case decks use Gear's method, which took 6 iterations a point and 2.7 s for the same 16 ms, with the same envelope step within 0.1 mV.
+
+Last bit of every packet lost
+   Every packet case decided the word's last bit as a space, and packet_30uv woke only because the three wrong samples stayed within max_errors 3, while errors_at_limit, with three more, did not. For the last bit the source's bit index 15 less the floor of the elapsed bit time came out 1.8e-15 instead of 0, so pow(2, k) was a little above 1 and floor(word/pow(2, k)) dropped to the even number below. Each floor in the bit extraction now adds 1e-6.
+
+Case parameters lost to the include's defaults
+   The first case decks set their tone before including the common case file, whose defaults came later and won, so no tone reached the model. Each deck now includes the case file first and sets its parameters after it.
