@@ -77,8 +77,9 @@ def level_at(wave, name, when, threshold):
     return bool(np.interp(when, wave["time"], wave[name]) > threshold)
 
 
-def observe(wave, stop, threshold):
-    """What the case did: calibrations, codes, overload, settling, window, wake."""
+def observe(wave, stop, threshold, bench_levels=True):
+    """What the case did: calibrations, codes, overload, settling, window, wake. The
+    window is read against the bench levels, so a case on the on-chip levels has none."""
     time = wave["time"]
     steps = falls(time, wave["clk"], threshold)
     steps = steps[steps < stop - 0.3e-3]
@@ -101,7 +102,7 @@ def observe(wave, stop, threshold):
         seen["settle_ms"] = settle_time(samples[before], code[before], start) * 1e3
         end = next((fall for fall in done_fall if fall > first), stop)
         edges = list(np.concatenate((rising_edges(time, wave["clk"], threshold), steps)))
-        if end - (first + HOLD) >= 1e-3:
+        if bench_levels and end - (first + HOLD) >= 1e-3:
             margin, level = window_margin(time, wave["env"], np.interp(first, time, wave["vslice"]),
                                           np.interp(first, time, wave["vovl"]), edges, first + HOLD, end)
             seen["window"] = int(margin >= 0)
@@ -157,8 +158,8 @@ def summary(seen):
     return ", ".join(parts)
 
 
-def check(wave, terms, stop, threshold):
-    seen = observe(wave, stop, threshold)
+def check(wave, terms, stop, threshold, bench_levels=True):
+    seen = observe(wave, stop, threshold, bench_levels)
     problems = judge(terms, seen) + listen_check(wave, terms, threshold)
     if problems:
         raise CaseFailure("; ".join(problems) + f" ({summary(seen)})")
@@ -198,7 +199,8 @@ def run_case(name, folder, header, netlist, params, envelope_params):
         wave = read(folder / "case.txt", NAMES, until=stop)
     except WaveformError as error:
         raise CaseFailure(str(error)) from None
-    return check(wave, terms, stop, vdd / 2)
+    bench_levels = not re.search(r"\binternal=1\b", case.read_text())
+    return check(wave, terms, stop, vdd / 2, bench_levels)
 
 
 def osdi_files():

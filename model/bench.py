@@ -12,6 +12,13 @@ from model import params as extraction
 from model import sensitivity as estimate
 
 HERE = Path(__file__).resolve().parent
+
+# the specification's slice 40 mV above the silent mean, the comparator offset's limit,
+# and the logic bench's default word and max_errors
+BENCH_SLICE = 0.040
+COMPARATOR_OFFSET = 0.020
+DEFAULT_WORD = 0x0F35
+DEFAULT_MAX_ERRORS = 3
 ROOT = HERE.parent
 
 SOURCE = """* transducer and tank, driven by a floating source behind 10 MOhm
@@ -196,6 +203,22 @@ def run(folder):
     figures["mixer_noise_uv"] = math.sqrt(np.trapezoid(power, frequency)) * 1e6
     figures["transimpedance_mohm"] = transimpedance / 1e6
     figures["sensitivity_uv"] = level * 1e6
+
+    # decisions at the bench's slice, raised by the comparator's largest offset
+    slice_level = BENCH_SLICE + COMPARATOR_OFFSET
+    baseband_noise = (figures["baseband_noise_uv"] * 1e-6) ** 2
+    figures["decision_slice_mv"] = slice_level * 1e3
+    figures["decision_sensitivity_uv"] = estimate.decision_level(
+        gain, parameters["mixer_a2"], transimpedance, signal_by_noise, noise_by_noise, baseband_noise,
+        slice_level) * 1e6
+
+    # false wake-ups in silence at the bench's slice, default word and max_errors
+    silent_sigma = math.sqrt((parameters["mixer_a2"] * transimpedance) ** 2 * noise_by_noise + baseband_noise)
+    p, calibrations, wakes = estimate.false_wakes(silent_sigma, BENCH_SLICE, DEFAULT_WORD, DEFAULT_MAX_ERRORS)
+    figures["silent_sigma_mv"] = silent_sigma * 1e3
+    figures["tone_probability"] = p
+    figures["false_calibrations_per_hour"] = calibrations
+    figures["false_wakes_per_hour"] = wakes
     return figures, parameters
 
 
@@ -215,6 +238,13 @@ def main(argv=None):
     print("sensitivity_uv is an estimate: ngspice has no periodic noise analysis, so the square law's "
           "signal-by-noise and noise-by-noise terms are computed from .noise at the mixer input, "
           "with the tank's loss resistance noisy, for 10 dB of envelope step over the noise of a mark")
+    for name in ("decision_slice_mv", "decision_sensitivity_uv", "silent_sigma_mv", "tone_probability",
+                 "false_calibrations_per_hour", "false_wakes_per_hour"):
+        print(f"{name} = {figures[name]:.6g}")
+    print("decision_sensitivity_uv and false_wakes_per_hour are estimates from .noise and the model's square "
+          "law: the tank level at which a mark falls below the slice and the comparator's largest offset in "
+          "1e-3 of its decisions, and the false wake-ups an hour in silence at the slice, from two tone "
+          "decisions in a row and the correlator's threshold, decisions taken as independent")
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
     return 0

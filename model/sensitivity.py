@@ -86,3 +86,62 @@ def sensitivity(gain, a2, transimpedance, signal_by_noise, noise_by_noise, baseb
     c = scale**2 * noise_by_noise + baseband_noise
     u = (ratio * k + math.sqrt((ratio * k) ** 2 + 4 * alpha * ratio * c)) / (2 * alpha)
     return math.sqrt(u)
+
+
+def tail(z):
+    """Probability that a unit gaussian exceeds z."""
+    return 0.5 * math.erfc(z / math.sqrt(2))
+
+
+def decision_level(gain, a2, transimpedance, signal_by_noise, noise_by_noise, baseband_noise, slice_level,
+                   error_rate=1e-3):
+    """Tank rms voltage (V) at which a mark's envelope falls below a slice
+    slice_level (V) above the silent mean in error_rate of its decisions."""
+    if not slice_level > 0 or not 0 < error_rate < 0.5:
+        raise SensitivityError("the slice must sit above the silent mean and the error rate below one half")
+    scale = a2 * transimpedance
+    z = _inverse_tail(error_rate)
+    step = scale * gain**2
+    k = scale**2 * gain**2 * signal_by_noise
+    c = scale**2 * noise_by_noise + baseband_noise
+    # step u - slice = z sqrt(k u + c), with u the tank mean square
+    b = 2 * step * slice_level + z * z * k
+    u = (b + math.sqrt(b * b - 4 * step**2 * (slice_level**2 - z * z * c))) / (2 * step**2)
+    return math.sqrt(u)
+
+
+def _inverse_tail(probability):
+    """z at which tail(z) equals probability, by bisection."""
+    low, high = -40.0, 40.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if tail(middle) > probability:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def false_wakes(silent_sigma, slice_level, word, max_errors, decisions_per_hour=3.6e6):
+    """False calibrations and false wake-ups an hour in silence.
+
+    A calibration starts on two tone decisions in a row; in the hold that
+    follows, silence matches the word only if enough of the samples of its
+    ones read tone. Decisions 1 ms apart are taken as independent, since the
+    envelope's main pole is near 700 Hz. Returns (tone probability of one
+    decision, calibrations an hour, wake-ups an hour)."""
+    if not silent_sigma > 0:
+        raise SensitivityError("the silent envelope's spread must be positive")
+    p = tail(slice_level / silent_sigma)
+    calibrations = decisions_per_hour * p * p
+    ones = 3 * bin(word & 0xFFFF).count("1")
+    zeros = 48 - ones
+    limit = min(max_errors, 7, 3 * min(ones // 3, zeros // 3) - 1)
+    match = 0.0
+    # a match needs at most limit disagreements: missed ones plus zeros read as tone
+    for missed in range(0, limit + 1):
+        for flipped in range(0, limit - missed + 1):
+            match += (math.comb(ones, missed) * (1 - p) ** missed * p ** (ones - missed)
+                      * math.comb(zeros, flipped) * p**flipped * (1 - p) ** (zeros - flipped))
+    # the window is compared at up to 33 decisions of a hold that ends after 96 clean ones
+    return p, calibrations, calibrations * min(1.0, 33 * match)

@@ -114,3 +114,10 @@ def test_deck_without_expectation_fails(tmp_path):
     deck.write_text("case\n.tran 1u 30m\n")
     with pytest.raises(CaseFailure, match="no expect line"):
         expectations(deck)
+
+
+def test_on_chip_levels_give_no_window(tmp_path):
+    record = wave([], done=[(10.0e-3, 1)])
+    assert "inside the levels" not in check(record, terms("wake=0", tmp_path), STOP, VDD / 2, bench_levels=False)
+    with pytest.raises(CaseFailure, match="window expected"):
+        check(record, terms("window=1", tmp_path), STOP, VDD / 2, bench_levels=False)

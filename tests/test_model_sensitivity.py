@@ -121,3 +121,35 @@ def test_mixer_inputs_follow_the_top(tmp_path):
                                 "xmixer vdd vss vga2p vga2n mixp mixn nb pb mixer\nxmixer2 vdd vss a b c d nb pb mixer"))
     with pytest.raises(bench.BenchError):
         bench.mixer_inputs(top, cells)
+
+
+def test_decision_level_with_baseband_noise_alone():
+    # step = u for unit scale and gain, so a mark at the slice plus 3.09 sigma gives u
+    sigma, slice_level = 5e-3, 40e-3
+    level = estimate.decision_level(1.0, 1.0, 1.0, 0.0, 0.0, sigma**2, slice_level)
+    assert level**2 == pytest.approx(slice_level + 3.0902 * sigma, rel=1e-4)
+
+
+def test_decision_level_rises_with_the_slice_and_the_error_rate_tightening():
+    args = (1.0, 1.0, 1.0, 1e-6, 1e-6, 1e-6)
+    assert estimate.decision_level(*args, 60e-3) > estimate.decision_level(*args, 40e-3)
+    assert estimate.decision_level(*args, 40e-3, 1e-4) > estimate.decision_level(*args, 40e-3, 1e-3)
+
+
+def test_false_calibrations_from_two_decisions_in_a_row():
+    p, calibrations, wakes = estimate.false_wakes(10e-3, 30e-3, 0x0F35, 3)
+    assert p == pytest.approx(1.3499e-3, rel=1e-3)
+    assert calibrations == pytest.approx(3.6e6 * p * p, rel=1e-9)
+    assert 0 <= wakes < calibrations
+
+
+def test_false_wakes_grow_as_the_word_has_fewer_ones():
+    few = estimate.false_wakes(10e-3, 15e-3, 0x000F, 3)[2]
+    many = estimate.false_wakes(10e-3, 15e-3, 0x0F35, 3)[2]
+    assert few > many > 0
+
+
+@pytest.mark.parametrize("args", [(0.0, 40e-3, 0x0F35, 3), (-1e-3, 40e-3, 0x0F35, 3)])
+def test_false_wakes_need_a_spread(args):
+    with pytest.raises(estimate.SensitivityError):
+        estimate.false_wakes(*args)
