@@ -31,7 +31,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 243f649 (2026-12-23), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists the SAR, which the specification leaves to a later release, and one crossing row outside CI.
+The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 80b31ba (2026-12-23), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists the SAR, which the specification leaves to a later release, and one crossing row outside CI.
 
 The ook, calibration and noise benches carry the chain's own noise in transient, as a seeded source at the IC input sized from .noise (the calibration benches use the specification's 32 nV/rtHz, because d_cosim runs once a deck), and trim their levels from the noisy silent envelope. The source is a Verilog-A sequence of Gaussian samples every 1 us joined by straight lines (`benches/noise_sequence.va`), seeded from the run's seed, which sets no breakpoints and is flat within 0.5 dB up to the carrier band's 137 kHz pole. That noise is an estimate, since ngspice devices are silent in transient. The main_internal rows run the same pattern from a supply ramp with the on-chip levels of the levels block and no level from the bench. The logic rows come from `savwake_logic` in d_cosim around the model's envelope form with the chain's noise at its input (26 cases, each with its own expected result), from the Icarus reset test and from the OpenROAD flow.
 
@@ -128,7 +128,11 @@ The extracted core gains about 1 dB at ff_hot and loses 0.9 nV/rtHz of noise the
 
 ### Run time
 
-CI took 1069 s of wall time on eight cores and 6,632 s of CPU (user time, `.ci/run` under `/usr/bin/time` on a clean clone of commit 243f649, all three configurations and their planted faults). The channel's rows took 796 s of wall time and its six planted faults 240 s, three of which run the whole logic bench again. The largest parts, by each run folder's file times with eight runs sharing the cores, are the six ook runs (about 240 s each), the three ook_internal runs (about 260 s each), the 60 comparator offset runs (about 880 s in all), the two calibration decks (410 and 500 s) and the three phase decks (about 230 s each). The logic bench takes about 340 s of CPU a run, 135 s of it in the interferer case on the on-chip levels. A machine with two cores would take about an hour.
+CI took 984 s of wall time on eight cores and 6,580 s of CPU (user time, `.ci/run` under `/usr/bin/time` on a clean clone of commit 80b31ba, all three configurations and their planted faults). The channel's rows took 722 s of wall time and its six planted faults 229 s, three of which run the whole logic bench again. The largest parts are the six ook runs, the three ook_internal runs, the 60 comparator offset runs, the two calibration decks, the three phase decks and the logic bench, which takes about 340 s of CPU a run, 135 s of it in the interferer case on the on-chip levels. A machine with two cores would take about an hour.
+
+### Estimates
+
+The model bench prints two estimates beside the specified sensitivity, both from .noise of the transistor chain and the model's square law (CI run of 80b31ba). decision_sensitivity_uv is the tank level at which a mark falls below the specification's 40 mV slice plus the comparator offset's 20 mV limit in 1e-3 of its decisions: 13.0, 10.0 and 20.6 uV rms at tt, ss_cold and ff_hot, so at ff_hot the decision sensitivity misses the thesis's 19 uV. false_wakes_per_hour in silence, for the default word 0x0F35 and max_errors 3 at the 40 mV slice, is below 1e-90 at every corner; false calibrations come about 1.3e-12, 1.5e-3 and 1.6e-68 times an hour. The silent envelope's spread behind these is 6.58, 9.75 and 3.12 mV from .noise, against 6.31, 9.31 and 2.94 mV in the transient noise bench.
 
 ## Use
 
