@@ -1040,7 +1040,7 @@ The model bench also prints two estimates from the same terms. decision_sensitiv
      - below 1e-90
      - below 1e-90
 
-The logic bench needs about two seconds of simulated time over its cases, and CI runs it once clean and once for each of three planted logic faults, which the carrier-level model cannot afford (about 1.3 s of CPU for each millisecond with the chain's noise). ``model/envelope.spice`` therefore holds the model's envelope form, ``savwake_envelope``, which simulates no carrier. Its input amp is the rms carrier across the tank, behind the tank's own envelope time constant of 0.11 ms. The ``envelope`` module of ``model/savwake.va`` passes the carrier's amplitude through the lna and cbamp pairs and the two vgas by the fundamental of each stage's large-signal law, and gives the mean of the mixer's square law over a carrier period, into the same ``baseband`` module as the carrier form. Its stage gains at 40.6 kHz come from ac runs of the carrier form at every code (``model/envelope.py``). The chain's noise enters at its input as two seeded sequences sized from .noise of the carrier form at code 6: the in-phase noise at the carrier, as noise on amp with the density S at 40.6 kHz referred to the tank (32.3 nV/rtHz at tt), and the noise's own power, whose mean (the integral of S) sets the pedestal and whose spread has a low-frequency density of twice the integral of S squared. The transistor comparator, refmux and, where a case uses the on-chip levels, the levels block and bias follow. The row envelope_model_error compares the envelope step of a 30 uV rms tone at code 6 in both forms, with the chain's noise in each.
+The logic bench needs about two seconds of simulated time over its cases, and CI runs it once clean and once for each of three planted logic faults, which the carrier-level model cannot afford (about 1.3 s of CPU for each millisecond with the chain's noise, in a probe run of a 30 ms case at tt that is not kept in the repository). ``model/envelope.spice`` therefore holds the model's envelope form, ``savwake_envelope``, which simulates no carrier. Its input amp is the rms carrier across the tank, behind the tank's own envelope time constant of 0.11 ms. The ``envelope`` module of ``model/savwake.va`` passes the carrier's amplitude through the lna and cbamp pairs and the two vgas by the fundamental of each stage's large-signal law, and gives the mean of the mixer's square law over a carrier period, into the same ``baseband`` module as the carrier form. Its stage gains at 40.6 kHz come from ac runs of the carrier form at every code (``model/envelope.py``). The chain's noise enters at its input as two seeded sequences sized from .noise of the carrier form at code 6: the in-phase noise at the carrier, as noise on amp with the density S at 40.6 kHz referred to the tank (32.3 nV/rtHz at tt), and the noise's own power, whose mean (the integral of S) sets the pedestal and whose spread has a low-frequency density of twice the integral of S squared. The transistor comparator, refmux and, where a case uses the on-chip levels, the levels block and bias follow. The row envelope_model_error compares the envelope step of a 30 uV rms tone at code 6 in both forms, with the chain's noise in each.
 
 The logic bench runs ``savwake_logic`` in d_cosim around the envelope form at tt, one deck a case. Its outputs reach the model through the dac bridge and 1 kOhm with 10 ns edges, without the standard-cell buffers of the transistor testbenches. Each deck states its own expected result in an ``expect`` line (calibrations, the code and overload at cal_done, the settling time, the envelope between the levels or above the overload level, wake and its time, a return to LISTEN by a given time), and the bench counts the cases that break it. Every case trims its levels from the noisy silent mean from 1 to 3 ms, as the transistor benches do, except the interferer case, which runs on the on-chip levels with ext_levels low.
 

@@ -195,7 +195,7 @@ Logic bench
 -----------
 
 Carrier-level cases out of the CPU budget
-   A 30 ms calibration case around the carrier-level model took 26.6 s of CPU without noise and 38.8 s with the chain's noise source at its input (tt, 62,413 and 108,204 time points; 21.2 s without the seven transistor-level standard-cell buffers). The logic bench's cases need about 2 s of simulated time, and CI runs the bench four times, once clean and once for each planted logic fault, which would take several thousand seconds of CPU. The cases now run around the model's envelope form, which simulates no carrier; 26 cases, the parameter runs and the check against the carrier form take about 340 s of CPU (CI run of 243f649).
+   A 30 ms calibration case around the carrier-level model took 26.6 s of CPU without noise and 38.8 s with the chain's noise source at its input (tt, 62,413 and 108,204 time points; 21.2 s without the seven transistor-level standard-cell buffers; probe decks copied from a signoff run folder, not kept in the repository). The logic bench's cases need about 2 s of simulated time, and CI runs the bench four times, once clean and once for each planted logic fault, which would take several thousand seconds of CPU. The cases now run around the model's envelope form, which simulates no carrier; 26 cases, the parameter runs and the check against the carrier form took 343 s of CPU in a run of the bench alone at tt on the code of de8f0a8, four cases at a time.
 
 Envelope form rang under trapezoidal integration
    The first envelope-form case took 20 iterations for each time point, 106,742 in all, and 20 s of CPU for 16 ms (tt, probe deck not kept in the repository). With 20 us steps, trapezoidal integration rang on the baseband module's op-amp loop, whose unity-gain frequency is 3.6 MHz. The case decks use Gear's method, which took 6 iterations a point and 2.7 s for the same 16 ms, with the same envelope step within 0.1 mV.

@@ -128,7 +128,7 @@ The extracted core gains about 1 dB at ff_hot and loses 0.9 nV/rtHz of noise the
 
 ### Run time
 
-CI took 984 s of wall time on eight cores and 6,580 s of CPU (user time, `.ci/run` under `/usr/bin/time` on a clean clone of commit 80b31ba, all three configurations and their planted faults). The channel's rows took 722 s of wall time and its six planted faults 229 s, three of which run the whole logic bench again. The largest parts are the six ook runs, the three ook_internal runs, the 60 comparator offset runs, the two calibration decks, the three phase decks and the logic bench, which takes about 340 s of CPU a run, 135 s of it in the interferer case on the on-chip levels. A machine with two cores would take about an hour.
+CI took 984 s of wall time on eight cores and 6,580 s of CPU (user time, `.ci/run` under `/usr/bin/time` on a clean clone of commit 80b31ba, all three configurations and their planted faults). The channel's rows took 722 s of wall time and its six planted faults 229 s, three of which run the whole logic bench again. The largest parts are the six ook runs, the three ook_internal runs, the 60 comparator offset runs, the two calibration decks, the three phase decks and the logic bench, which took 343 s of CPU (`/usr/bin/time`, the bench alone at tt on the code of de8f0a8, four cases at a time), 138 s of wall time of it in the interferer case on the on-chip levels. A machine with two cores would take about an hour.
 
 ### Estimates
 
