@@ -26,7 +26,7 @@ flow:
 
 model: build/model/savwake.osdi
 
-build/model/savwake.osdi: model/savwake.va
+build/model/savwake.osdi: model/savwake.va model/vga_law.vams
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 

@@ -205,3 +205,15 @@ Last bit of every packet lost
 
 Case parameters lost to the include's defaults
    The first case decks set their tone before including the common case file, whose defaults came later and won, so no tone reached the model. Each deck now includes the case file first and sets its parameters after it.
+
+Model against the transistors at the working level
+--------------------------------------------------
+
+Model's envelope step 1.2 to 1.6 dB low
+   At 30 uV rms and code 6, with the chain's noise, the transistors' envelope step was 648 mV and the model's 542 mV at tt (probe decks of the model bench's step deck, run from a signoff run folder and not kept in the repository). The carrier at the mixer input was 47.0 mV rms on the transistors and 42.7 mV around the model, although the two agree on ac gain within 0.02 dB. Stage by stage, the lna, cbamp and vga1 followed their ac gains within 0.06 dB and vga2 stood 0.65 dB above its own. Each vga diode load carries its side's half of the tail less the branch current, so as that side's current falls the diode nears cut-off and its resistance rises: at 60 mV peak out the gain of setting 3 has grown by 0.64 dB in the mixer's load and by 0.73 dB in a vga's load (vga law deck at tt). The model's vga had only a compressing limit. It now has the law vexp atanh(u/vexp) ahead of that limit, with vexp fitted for each setting and each of the two places to a transient at 60 mV peak out, in the stage's own load (``model/vga_law.vams``, ``model/extract_vga_law.spice``). The carrier at the mixer then agrees within 0.1 dB at tt and ff_hot, and a 300 uV tone settles at code 1 around the model, as on the transistors (cal_300uv), not at code 2.
+
+Op-amp limit taken too low
+   With the vga law in place the model's step at ss_cold was still 0.83 dB below the transistors' (986 against 1085 mV, model bench at ss_cold on the working tree). The model's env stopped at 1.59 V, against 1.68 V on the transistors, because its op-amp limit was the point where the open-loop gain falls to 60 dB (1.61 V at ss_cold), and the model's tanh limit allows nothing past it. The closed loop needs far less gain than that, so the limit is now taken where the gain falls to 20 dB (1.69 V at ss_cold), and the step is 0.48 dB below the transistors'.
+
+A 100 uV tone's expected code came from the old model
+   The logic bench case tone_100uv expected code 4 or 5, which is where the model without the vga law settled. With the law it settles at code 3. At a fixed code 4 the transistors' envelope for 100 uV rms stands 61 mV above the overload level of the bench at tt (1.561 against 1.50 V, probe decks of the step deck at codes 3, 4 and 5, not kept), so code 3 is the transistors' answer as well, and the case now expects it. The 300 uV cases now expect code 1, where cal_300uv settles on the transistors.

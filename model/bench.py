@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import envelope
 from model import params as extraction
 from model import sensitivity as estimate
 
@@ -189,6 +190,22 @@ def run(folder):
                                            ("chain_gain_db", "input_nv", "baseband_noise_uv")))
     figures["gain_error_db"] = abs(figures["model_gain_db"] - figures["chain_gain_db"])
 
+    # envelope step of a 30 uV tone at code 6 with the chain's noise, model over transistors
+    sequence = (ROOT / "build/bench/noise_sequence.osdi").resolve()
+    steps = {}
+    for name, preload, includes, subcircuit in (
+            ("transistor", [sequence], [top], "savwake"),
+            ("model", [sequence, osdi], [folder / "params.spice", HERE / "channel.spice"], "savwake_model")):
+        text = extraction.deck(f"{name} envelope step", envelope.step_deck(preload, includes, subcircuit),
+                               header, netlist)
+        steps[name] = extraction.read_figures(extraction.run_ngspice(text, folder, f"step_{name}"),
+                                              ("step_mv", "mixer_mv"))
+        if not steps[name]["step_mv"] > 0:
+            raise BenchError(f"{name} envelope step {steps[name]['step_mv']:g} mV is not positive")
+        figures[f"{name}_step_mv"] = steps[name]["step_mv"]
+        figures[f"{name}_mixer_mv"] = steps[name]["mixer_mv"]
+    figures["envelope_error_db"] = 20 * math.log10(steps["model"]["step_mv"] / steps["transistor"]["step_mv"])
+
     # sensitivity from the transistor noise and the model's square law
     wide = read_wrdata(folder / "noise_wide.txt")
     near = read_wrdata(folder / "noise_carrier.txt")
@@ -232,8 +249,9 @@ def main(argv=None):
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    for name in ("gain_error_db", "model_gain_db", "chain_gain_db", "model_v0", "input_nv", "mixer_noise_uv",
-                 "baseband_noise_uv", "transimpedance_mohm", "sensitivity_uv"):
+    for name in ("gain_error_db", "model_gain_db", "chain_gain_db", "model_v0",
+                 "envelope_error_db", "model_step_mv", "transistor_step_mv", "model_mixer_mv", "transistor_mixer_mv",
+                 "input_nv", "mixer_noise_uv", "baseband_noise_uv", "transimpedance_mohm", "sensitivity_uv"):
         print(f"{name} = {figures[name]:.6g}")
     print("sensitivity_uv is an estimate: ngspice has no periodic noise analysis, so the square law's "
           "signal-by-noise and noise-by-noise terms are computed from .noise at the mixer input, "

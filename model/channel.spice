@@ -8,8 +8,8 @@ xibias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 nf=5 l=8 ad=1.45 as=1.45 
 * carrier band
 nlna inp inn lnap lnan lna_stage
 ncbamp lnap lnan cbp cbn cbamp_stage
-nvga1 cbp cbn vga1p vga1n g1_1 g1_0 vdd vss vga_stage
-nvga2 vga1p vga1n vga2p vga2n g2_1 g2_0 vdd vss vga_stage
+nvga1 cbp cbn vga1p vga1n g1_1 g1_0 vdd vss vga1_stage
+nvga2 vga1p vga1n vga2p vga2n g2_1 g2_0 vdd vss vga2_stage
 
 * envelope
 nmixer vga2p vga2n mixp mixn mixer_stage
@@ -25,8 +25,13 @@ xcomparator vdd vss env ref clk dout comparator
 .model cbamp_stage cbamp gain={cbamp_gain} rout={cbamp_rout} pole={cbamp_pole}
 + follower_gain={cbamp_follower_gain} follower_rout={cbamp_follower_rout} follower_pole={cbamp_follower_pole}
 + rin={cbamp_rin} cin={cbamp_cin} n={slope_factor} vnoise={cbamp_vnoise} vflicker={cbamp_vflicker}
-.model vga_stage vga gain={vga_gain} rout0={vga_rout0} rout1={vga_rout1} rout2={vga_rout2} rout3={vga_rout3}
+.model vga1_stage vga gain={vga_gain} rout0={vga_rout0} rout1={vga_rout1} rout2={vga_rout2} rout3={vga_rout3}
 + vmax0={vga_vmax0} vmax1={vga_vmax1} vmax2={vga_vmax2} vmax3={vga_vmax3}
++ vexp0={vga1_vexp0} vexp1={vga1_vexp1} vexp2={vga1_vexp2} vexp3={vga1_vexp3}
++ pole={vga_pole} rin={vga_rin} cin={vga_cin} vnoise={vga_vnoise} vflicker={vga_vflicker}
+.model vga2_stage vga gain={vga_gain} rout0={vga_rout0} rout1={vga_rout1} rout2={vga_rout2} rout3={vga_rout3}
++ vmax0={vga_vmax0} vmax1={vga_vmax1} vmax2={vga_vmax2} vmax3={vga_vmax3}
++ vexp0={vga2_vexp0} vexp1={vga2_vexp1} vexp2={vga2_vexp2} vexp3={vga2_vexp3}
 + pole={vga_pole} rin={vga_rin} cin={vga_cin} vnoise={vga_vnoise} vflicker={vga_vflicker}
 .model mixer_stage mixer a2={mixer_a2} vlin={mixer_vlin} vcm={mixer_vcm} rout={mixer_rout} pole={mixer_pole}
 + rin={mixer_rin} cin={mixer_cin}

@@ -147,11 +147,10 @@ def write_params(params, path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-CHECK_CARRIER = """
+STEP = """
 .control
 {preload}.endc
-.include {params}
-.include {channel}
+{includes}
 .param noise_nv=32
 .include {noise_source}
 
@@ -165,7 +164,7 @@ bsig mid inn v = v(amp)*sin(2*pi*40.6k*time)
 vamp amp 0 pwl(0 0 4m 0 4.05m 1)
 rsrc src inp 10meg noisy=0
 {controls}
-xtop vdd 0 inp_lna inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout ext trk acq savwake_model
+xtop vdd 0 inp_lna inn ibias clk vslice vovl sel g11 g10 g21 g20 env dout ext trk acq {top}
 
 .control
 set num_threads=1
@@ -180,14 +179,29 @@ let noise_gain = noise_nv*1e-9/sqrt(2e-6)
 alter enoise gain = noise_gain
 setplot ac1
 alter vamp pwl = [ 0 0 4m 0 4.05m $&peak ]
+save env inp inn xtop.vga2p xtop.vga2n
 tran 0.5u 12m 0 0.5u
 meas tran silent avg v(env) from=1.5m to=3.9m
 meas tran tone avg v(env) from=8m to=12m
-let carrier_step_mv = (tone - silent)*1e3
-echo "carrier_step_mv = $&carrier_step_mv"
+let step_mv = (tone - silent)*1e3
+echo "step_mv = $&step_mv"
+let mixer = v(xtop.vga2p) - v(xtop.vga2n)
+meas tran mixer_rms rms mixer from=8m to=12m
+let mixer_mv = mixer_rms*1e3
+echo "mixer_mv = $&mixer_mv"
 .endc
 .end
 """
+
+
+def step_deck(preload, includes, top):
+    """Deck of a 30 uV rms tone at code 6 with the chain's noise, on the top subcircuit
+    top; it prints the envelope step and the carrier at the mixer input (mV)."""
+    return STEP.format(preload="".join(f"pre_osdi {path}\n" for path in preload),
+                       includes="\n".join(f".include {Path(path).resolve()}" for path in includes),
+                       noise_source=(HERE.parent / "benches/noise_source.inc").resolve(),
+                       controls=CONTROLS, top=top)
+
 
 CHECK_ENVELOPE = """
 .control
@@ -244,12 +258,10 @@ def envelope_check(folder, header, netlist, carrier_params, envelope_params, osd
     """Envelope step of a 30 uV rms tone at code 6, envelope form over carrier form, dB."""
     folder = Path(folder)
     preload = "".join(f"pre_osdi {path}\n" for path in osdi)
-    root = HERE.parent
-    body = CHECK_CARRIER.format(preload=preload, params=Path(carrier_params).resolve(),
-                                channel=(HERE / "channel.spice").resolve(),
-                                noise_source=(root / "benches/noise_source.inc").resolve(), controls=CONTROLS)
+    body = step_deck(osdi, (carrier_params, HERE / "channel.spice"), "savwake_model")
     text = extraction.deck("envelope check, carrier form", body, header, netlist)
-    carrier = extraction.read_figures(extraction.run_ngspice(text, folder, "carrier"), ["carrier_step_mv"])
+    carrier = extraction.read_figures(extraction.run_ngspice(text, folder, "carrier"), ["step_mv"])
+    carrier["carrier_step_mv"] = carrier["step_mv"]
     body = CHECK_ENVELOPE.format(preload=preload, params=Path(carrier_params).resolve(),
                                  envelope_params=Path(envelope_params).resolve(),
                                  envelope=(HERE / "envelope.spice").resolve(), controls=CONTROLS)

@@ -47,6 +47,10 @@ cwref ref vss 10f
 + vga2_gain0={envelope_vga2_gain0} vga2_gain1={envelope_vga2_gain1}
 + vga2_gain2={envelope_vga2_gain2} vga2_gain3={envelope_vga2_gain3}
 + vmax0={vga_vmax0} vmax1={vga_vmax1} vmax2={vga_vmax2} vmax3={vga_vmax3}
++ vga1_vexp0={vga1_vexp0} vga1_vexp1={vga1_vexp1} vga1_vexp2={vga1_vexp2} vga1_vexp3={vga1_vexp3}
++ vga2_vexp0={vga2_vexp0} vga2_vexp1={vga2_vexp1} vga2_vexp2={vga2_vexp2} vga2_vexp3={vga2_vexp3}
++ vga1_load0={vga1_load0} vga1_load1={vga1_load1} vga1_load2={vga1_load2} vga1_load3={vga1_load3}
++ vga2_load0={vga2_load0} vga2_load1={vga2_load1} vga2_load2={vga2_load2} vga2_load3={vga2_load3}
 + a2={mixer_a2} vlin={mixer_vlin} vcm={mixer_vcm} rout={mixer_rout} pole={mixer_pole}
 + power={noise_power}
 .model baseband_stage baseband rin={bb_rin} gain={bb_gain} pole={bb_pole} v0={bb_v0}

@@ -36,6 +36,12 @@ FIGURES_AC = (
 FIGURES_MIXER = ("mixer_i_small", "mixer_i_large", "mixer_v_small", "mixer_v_large")
 FIGURES_OPAMP = ("opamp_vmin", "opamp_vmax")
 FIGURES_VGA = ("vga_vmax0", "vga_vmax1", "vga_vmax2", "vga_vmax3")
+# each setting as vga1 (stage f, loaded by a vga) and as vga2 (stage s, loaded by the mixer)
+FIGURES_LAW = tuple(f"vga_{stage}_{level}{setting}" for stage in "fs" for setting in range(4)
+                    for level in ("small", "work"))
+# output peaks of the law deck: small and working level, from its drive
+LAW_SMALL = 0.5e-3
+LAW_WORK = 60e-3
 
 
 class ExtractionError(Exception):
@@ -160,6 +166,60 @@ def mixer_law(i_small, v_small, i_large, v_large):
     return a2, vlin
 
 
+def vga_law(u, vexp, vmax):
+    """Output of a vga load for a linear output u, as in model/vga_law.vams."""
+    x = abs(u) / vexp
+    r = (1 + x**16) ** 0.0625
+    total = 0.0
+    for k in range(16):
+        total = total * x + r**k
+    value = vmax * math.tanh(0.5 * vexp * math.log((r + x) * total) / vmax)
+    return -value if u < 0 else value
+
+
+def vga_fundamental(u, vexp, vmax, load, points=64):
+    """Fundamental of a loaded vga output whose linear peak is u."""
+    total = 0.0
+    for index in range(points):
+        angle = (index + 0.5) * math.pi / (2 * points)
+        total += vga_law(u * math.sin(angle) / load, vexp, vmax) * math.sin(angle)
+    return load * total * 2 / points
+
+
+def vga_expansion(small, work, vmax, load, name):
+    """vexp of the vga law from the fundamentals at the small and the working level
+    of the law deck, in a load that divides the open output by load."""
+    if small <= 0 or work <= 0:
+        raise ExtractionError(f"{name}: fundamental is not positive")
+    linear = small * LAW_WORK / LAW_SMALL
+    ratio = work / linear
+
+    def gain(vexp):
+        return vga_fundamental(linear, vexp, vmax, load) / linear
+
+    # below the open peak the argument of atanh is clipped and the law no longer expands
+    low, high = linear / load, 100.0
+    if ratio <= gain(high):
+        # no expansion at the working level: the law is then the plain limit
+        return high
+    if ratio >= gain(low):
+        raise ExtractionError(f"{name}: expansion {ratio:.4f} beyond the law")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if gain(middle) > ratio:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def load_factor(rout, cout, rin, cin, frequency=CARRIER):
+    """Division of an open output by the next stage's input, per side."""
+    omega = 2 * math.pi * frequency
+    own = complex(1 / rout, omega * cout)
+    return abs(own) / abs(own + complex(1 / rin, omega * cin))
+
+
 def two_pole(f3, p2):
     """First pole of a two-pole response whose -3 dB point is f3 and second pole p2."""
     if p2 <= f3:
@@ -201,6 +261,17 @@ def parameters(f):
     if load <= 0:
         raise ExtractionError("baseband: the mixer node is not loaded by the input resistors")
     p["mixer_pole"] = f["node_pole"] * f["node_z"] / (2 * p["mixer_rout"])
+
+    # vga law at the working level: vga1 loaded by vga2's input, vga2 by the mixer's
+    vga_cout = 1 / (2 * math.pi * p["vga_pole"] * p["vga_rout3"])
+    next_inputs = {"f": (p["vga_rin"], p["vga_cin"]), "s": (p["mixer_rin"], p["mixer_cin"])}
+    for stage, role in (("f", "vga1"), ("s", "vga2")):
+        for setting in range(4):
+            division = load_factor(p[f"vga_rout{setting}"], vga_cout, *next_inputs[stage])
+            p[f"{role}_load{setting}"] = division
+            p[f"{role}_vexp{setting}"] = vga_expansion(
+                f[f"vga_{stage}_small{setting}"], f[f"vga_{stage}_work{setting}"], p[f"vga_vmax{setting}"], division,
+                f"{role} setting {setting}")
 
     # baseband amplifier
     p["bb_rin"] = 1 / load
@@ -246,6 +317,8 @@ def extract(folder):
     figures.update(read_figures(run_ngspice(text, folder, "extract_mixer"), FIGURES_MIXER))
     text = deck("model vga range", (HERE / "extract_vga.spice").read_text(), header, netlist)
     figures.update(read_figures(run_ngspice(text, folder, "extract_vga"), FIGURES_VGA))
+    text = deck("model vga law", (HERE / "extract_vga_law.spice").read_text(), header, netlist)
+    figures.update(read_figures(run_ngspice(text, folder, "extract_vga_law"), FIGURES_LAW))
     # the op-amp range is swept at the input level of the baseband fixture
     body = f".param opamp_vcm={figures['opamp_vcm']:.6g}\n" + (HERE / "extract_opamp.spice").read_text()
     text = deck("model opamp range", body, header, netlist)

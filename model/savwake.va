@@ -92,8 +92,11 @@ endmodule
 
 // the branches take current from the diode loads, so each setting has its own
 // output resistance while gm stays that of the tail. the loads, not the pair,
-// set the large-signal range: the output is gm/gout times the input up to a
-// differential limit vmax of each setting, where one side's diode cuts off.
+// set the large-signal range. a weak-inversion diode that carries less than the
+// pair's half tail gives vexp*atanh(u/vexp) for a linear output u: the gain
+// expands as the diode nears cut-off, 0.6 dB at 60 mV peak at setting 3, and the
+// output then runs to a differential limit vmax of each setting. vexp is fitted
+// to a transient at that working level, in the stage's own load.
 // the gain bits are decoded by smooth steps at half the supply to keep the
 // model continuous.
 module vga(inp, inn, outp, outn, g1, g0, vdd, vss);
@@ -109,6 +112,10 @@ module vga(inp, inn, outp, outn, g1, g0, vdd, vss);
     parameter real vmax1 = 0.4 from (0:inf);
     parameter real vmax2 = 0.6 from (0:inf);
     parameter real vmax3 = 0.9 from (0:inf);
+    parameter real vexp0 = 10 from (0:inf);
+    parameter real vexp1 = 10 from (0:inf);
+    parameter real vexp2 = 10 from (0:inf);
+    parameter real vexp3 = 10 from (0:inf);
     parameter real pole = 100e3 from (0:inf);
     parameter real rin = 1e9 from (0:inf);
     parameter real cin = 1e-12 from [0:inf);
@@ -116,7 +123,9 @@ module vga(inp, inn, outp, outn, g1, g0, vdd, vss);
     parameter real vnoise = 50e-9 from [0:inf);
     parameter real vflicker = 0 from [0:inf);
 
-    real gm, cout, b1, b0, gout, vlim;
+    real gm, cout, b1, b0, gout, vlim, vexp;
+
+`include "vga_law.vams"
 
     analog begin
         gm = gain/rout3;
@@ -127,13 +136,14 @@ module vga(inp, inn, outp, outn, g1, g0, vdd, vss);
         b0 = 0.5*(1 + tanh((V(g0, vss) - 0.5*V(vdd, vss))/vswitch));
         gout = (1 - b1)*(1 - b0)/rout0 + (1 - b1)*b0/rout1 + b1*(1 - b0)/rout2 + b1*b0/rout3;
         vlim = (1 - b1)*(1 - b0)*vmax0 + (1 - b1)*b0*vmax1 + b1*(1 - b0)*vmax2 + b1*b0*vmax3;
+        vexp = (1 - b1)*(1 - b0)*vexp0 + (1 - b1)*b0*vexp1 + b1*(1 - b0)*vexp2 + b1*b0*vexp3;
 
         // input
         I(inp) <+ V(inp)/rin + ddt(cin*V(inp));
         I(inn) <+ V(inn)/rin + ddt(cin*V(inn));
 
         // pair and diode loads
-        I(outn, outp) <+ 0.5*gout*vlim*tanh(gm*V(inp, inn)/(gout*vlim));
+        I(outn, outp) <+ 0.5*gout*vga_law(gm*V(inp, inn)/gout, vexp, vlim);
         I(outp) <+ V(outp)*gout + ddt(cout*V(outp));
         I(outn) <+ V(outn)*gout + ddt(cout*V(outn));
 
@@ -252,6 +262,22 @@ module envelope(amp, noise_amp, noise_power, g11, g10, g21, g20, vdd, vss, outp,
     parameter real vmax1 = 0.89 from (0:inf);
     parameter real vmax2 = 0.89 from (0:inf);
     parameter real vmax3 = 0.88 from (0:inf);
+    parameter real vga1_vexp0 = 10 from (0:inf);
+    parameter real vga1_vexp1 = 10 from (0:inf);
+    parameter real vga1_vexp2 = 10 from (0:inf);
+    parameter real vga1_vexp3 = 10 from (0:inf);
+    parameter real vga2_vexp0 = 10 from (0:inf);
+    parameter real vga2_vexp1 = 10 from (0:inf);
+    parameter real vga2_vexp2 = 10 from (0:inf);
+    parameter real vga2_vexp3 = 10 from (0:inf);
+    parameter real vga1_load0 = 1 from (0:1];
+    parameter real vga1_load1 = 1 from (0:1];
+    parameter real vga1_load2 = 1 from (0:1];
+    parameter real vga1_load3 = 1 from (0:1];
+    parameter real vga2_load0 = 1 from (0:1];
+    parameter real vga2_load1 = 1 from (0:1];
+    parameter real vga2_load2 = 1 from (0:1];
+    parameter real vga2_load3 = 1 from (0:1];
     parameter real a2 = 50e-6 from (0:inf);
     parameter real vlin = 0.09 from (0:inf);
     parameter real vcm = 1.4;
@@ -260,7 +286,7 @@ module envelope(amp, noise_amp, noise_power, g11, g10, g21, g20, vdd, vss, outp,
     parameter real power = 0 from [0:inf);
     parameter real vswitch = 0.05 from (0:inf);
 
-    real b11, b10, b21, b20, gain1, gain2, limit1, limit2, cout;
+    real b11, b10, b21, b20, gain1, gain2, limit1, limit2, vexp1, vexp2, load1, load2, cout;
     real peak, lna_out, cbamp_out, vga1_out, vga2_out, linear, compression, total, square;
 
     // fundamental of tanh(x sin(theta)), midpoint rule over a quarter period
@@ -275,6 +301,24 @@ module envelope(amp, noise_amp, noise_power, g11, g10, g21, g20, vdd, vss, outp,
                 sum = sum + tanh(x*sin(angle))*sin(angle);
             end
             fundamental = sum/8;
+        end
+    endfunction
+
+`include "vga_law.vams"
+
+    // fundamental of a vga's output for a loaded linear output u sin(theta);
+    // the law acts on the open output, which the load then divides
+    analog function real vga_fundamental;
+        input u, vexp, vmax, load;
+        real u, vexp, vmax, load, sum, angle;
+        integer index;
+        begin
+            sum = 0;
+            for (index = 0; index < 16; index = index + 1) begin
+                angle = (index + 0.5)*`M_PI/32;
+                sum = sum + vga_law(u*sin(angle)/load, vexp, vmax)*sin(angle);
+            end
+            vga_fundamental = load*sum/8;
         end
     endfunction
 
@@ -305,13 +349,17 @@ module envelope(amp, noise_amp, noise_power, g11, g10, g21, g20, vdd, vss, outp,
         gain2 = (1 - b21)*(1 - b20)*vga2_gain0 + (1 - b21)*b20*vga2_gain1 + b21*(1 - b20)*vga2_gain2 + b21*b20*vga2_gain3;
         limit1 = (1 - b11)*(1 - b10)*vmax0 + (1 - b11)*b10*vmax1 + b11*(1 - b10)*vmax2 + b11*b10*vmax3;
         limit2 = (1 - b21)*(1 - b20)*vmax0 + (1 - b21)*b20*vmax1 + b21*(1 - b20)*vmax2 + b21*b20*vmax3;
+        vexp1 = (1 - b11)*(1 - b10)*vga1_vexp0 + (1 - b11)*b10*vga1_vexp1 + b11*(1 - b10)*vga1_vexp2 + b11*b10*vga1_vexp3;
+        vexp2 = (1 - b21)*(1 - b20)*vga2_vexp0 + (1 - b21)*b20*vga2_vexp1 + b21*(1 - b20)*vga2_vexp2 + b21*b20*vga2_vexp3;
+        load1 = (1 - b11)*(1 - b10)*vga1_load0 + (1 - b11)*b10*vga1_load1 + b11*(1 - b10)*vga1_load2 + b11*b10*vga1_load3;
+        load2 = (1 - b21)*(1 - b20)*vga2_load0 + (1 - b21)*b20*vga2_load1 + b21*(1 - b20)*vga2_load2 + b21*b20*vga2_load3;
 
         // carrier amplitude through the stages
         peak = sqrt(2)*(V(amp, vss) + V(noise_amp, vss));
         lna_out = lna_gain*lna_vlin*fundamental(peak/lna_vlin);
         cbamp_out = cbamp_gain*cbamp_vlin*fundamental(lna_out/cbamp_vlin);
-        vga1_out = limit1*fundamental(gain1*cbamp_out/limit1);
-        vga2_out = limit2*fundamental(gain2*vga1_out/limit2);
+        vga1_out = vga_fundamental(gain1*cbamp_out, vexp1, limit1, load1);
+        vga2_out = vga_fundamental(gain2*vga1_out, vexp2, limit2, load2);
 
         // the noise's power follows the chain's large-signal gain
         linear = lna_gain*cbamp_gain*gain1*gain2;

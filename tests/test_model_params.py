@@ -111,6 +111,16 @@ def forward(values):
     f.update({f"vga_vmax{setting}": values[f"vga_vmax{setting}"] for setting in range(4)})
     f["mixer_i_small"], f["mixer_i_large"] = mixer_currents(values["a2"], values["vlin"], 7e-3, 53e-3)
     f["mixer_v_small"], f["mixer_v_large"] = 7e-3, 53e-3
+    next_inputs = {"f": ("vga_rin", "vga_cin"), "s": ("mixer_rin", "mixer_cin")}
+    for stage, role in (("f", "vga1"), ("s", "vga2")):
+        for setting in range(4):
+            load = params.load_factor(values[f"vga_rout{setting}"], values["vga_cout"],
+                                      *(values[name] for name in next_inputs[stage]))
+            small = 0.5e-3 * load
+            f[f"vga_{stage}_small{setting}"] = small
+            f[f"vga_{stage}_work{setting}"] = params.vga_fundamental(
+                small * params.LAW_WORK / params.LAW_SMALL, values[f"{role}_vexp{setting}"],
+                values[f"vga_vmax{setting}"], load)
     return f
 
 
@@ -123,6 +133,8 @@ VALUES = {
     "vga_gm": 2.6e-6, "vga_rout0": 0.38e6, "vga_rout1": 0.66e6, "vga_rout2": 1.06e6, "vga_rout3": 1.82e6,
     "vga_cout": 0.22e-12, "vga_vmax0": 0.21, "vga_vmax1": 0.4, "vga_vmax2": 0.6, "vga_vmax3": 0.88, "mixer_rout": 1.9e6, "bb_rin": 5.5e6, "bb_gain": 5.8, "bb_pole": 700.0,
     "node_pole": 10e3, "a2": 50e-6, "vlin": 0.09, "mixer_vcm": 1.37, "bb_cin": 1.6e-12,
+    "vga1_vexp0": 0.24, "vga1_vexp1": 0.14, "vga1_vexp2": 0.12, "vga1_vexp3": 0.116,
+    "vga2_vexp0": 0.23, "vga2_vexp1": 0.139, "vga2_vexp2": 0.123, "vga2_vexp3": 0.12,
 }
 
 
@@ -147,13 +159,37 @@ def test_parameters_recover_a_known_channel():
     # the mixer's own pole is the loaded node pole scaled to its own resistance
     parallel = 1 / (1 / 1.9e6 + 1 / 5.5e6)
     assert p["mixer_pole"] == pytest.approx(10e3 * parallel / 1.9e6, rel=1e-6)
+    for role in ("vga1", "vga2"):
+        assert [p[f"{role}_vexp{k}"] for k in range(4)] == pytest.approx(
+            [VALUES[f"{role}_vexp{k}"] for k in range(4)], rel=1e-4)
+    assert p["vga2_load3"] < p["vga1_load3"] < 1
+
+
+def test_vga_law_expands_then_limits():
+    assert params.vga_law(1e-3, 0.12, 0.88) == pytest.approx(1e-3, rel=1e-4)
+    assert params.vga_law(0.06, 0.12, 0.88) / 0.06 > 1.05
+    assert params.vga_law(30.0, 0.12, 0.88) == pytest.approx(0.88, rel=1e-4)
+    assert params.vga_law(-0.06, 0.12, 0.88) == -params.vga_law(0.06, 0.12, 0.88)
+
+
+def test_vga_expansion_without_expansion_is_the_plain_limit():
+    linear = 0.5e-3 * params.LAW_WORK / params.LAW_SMALL
+    work = 0.88 * math.tanh(linear / 0.88) * 0.999
+    assert params.vga_expansion(0.5e-3, work, 0.88, 1.0, "vga") == 100.0
+
+
+def test_vga_expansion_rejects_a_gain_past_the_law():
+    with pytest.raises(params.ExtractionError):
+        params.vga_expansion(0.5e-3, 0.5, 0.88, 1.0, "vga")
 
 
 def test_parameters_from_the_typical_extraction():
     text = (CASES / "model_extract_tt.txt").read_text()
-    names = params.FIGURES_AC + params.FIGURES_MIXER + params.FIGURES_OPAMP + params.FIGURES_VGA
+    names = params.FIGURES_AC + params.FIGURES_MIXER + params.FIGURES_OPAMP + params.FIGURES_VGA + params.FIGURES_LAW
     p = params.parameters(params.read_figures(text, names))
     assert p["lna_gain"] == pytest.approx(11.68, rel=0.01)
+    assert p["vga2_vexp3"] < p["vga2_vexp1"] < p["vga2_vexp0"]
+    assert 0.08 < p["vga2_vexp3"] < 0.2
     assert p["vga_rout0"] < p["vga_rout1"] < p["vga_rout2"] < p["vga_rout3"]
     assert 30e-6 < p["mixer_a2"] < 130e-6
 

@@ -1,5 +1,5 @@
 logic bench case: 300 uV rms tone that starts 10 ms after the logic leaves reset
-* expect: calibrations=1 code=1..2 overload=0 settle_ms<=16 window=1 wake=0
+* expect: calibrations=1 code=1 overload=0 settle_ms<=16 window=1 wake=0
 .include case.inc
 .param tone_uv=300 tone_start=15m tone_stop=1
 .tran 1u 45m 0 50u

@@ -1,5 +1,5 @@
 logic bench case: recal during the calibration of a 300 uV rms tone
-* expect: calibrations=1 code=1..2 overload=0 listen_at_ms=15.3 wake=0
+* expect: calibrations=1 code=1 overload=0 listen_at_ms=15.3 wake=0
 .include case.inc
 .param tone_uv=300 tone_start=6m tone_stop=1 recal_at=12.2m
 .tran 1u 60m 0 50u
