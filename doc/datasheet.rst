@@ -166,6 +166,22 @@ The wake-up logic ``savwake_logic`` drives the channel's pins of the same names 
 
 acquire is high during reset and for three falling edges of clk after the logic leaves reset, after recal and after each return to LISTEN that did not end in a match. The logic leaves reset at the second falling edge after rst_n is released, so acquire lasts 4 to 5 ms after reset. track is high from reset until calibration starts and again from each return to LISTEN.
 
+Pin loads
+~~~~~~~~~
+
+The carrier bench measures each pin's load at the three corners, at code 6 with the tank across the input. Min and max are the smallest and largest of tt, ss_cold and ff_hot, and typ is tt; each quantity is a design row of the project with its own limit.
+
+.. written by doc/table.py (pin loads), edit that script rather than this table
+
+.. end of pin loads
+
+- inp, inn: the input takes under half a percent off the tank's 36.3 kOhm and adds under 0.3% to its 1.55 nF. Keep the two traces from the tank symmetric, because any common-mode pickup is rejected only by the lna pair.
+- ibias: the pin is the gate and drain of an nfet diode (w 5 um, l 8 um). The source must deliver 500 nA from vdd with the pin at the voltage above, and must not be stopped or started while the channel is in use; it may rise with vdd at power-up.
+- env: the op-amp's output, inside the baseband feedback loop. The comparator and the levels block load it on chip. Every simulated bench left env otherwise unloaded, apart from a 20 fF wire estimate; an off-chip probe of 1 MOhm would take about 0.4% of the envelope at tt. No capacitance beyond the on-chip loads has been simulated in the loop-gain bench, so env is not for driving off chip.
+- vslice, vovl: the refmux passes them to the comparator's reference input, so their DC current is leakage only. Every bench drives them through 10 kOhm; the comparator's kickback settles through that source between decisions (refmux_settle).
+- dout: the comparator's latch output, static CMOS between decisions. The ook, carrier, noise, supply and logic benches load it with 5 fF, and the calibration benches with the d_cosim bridge alone, which adds no load. A larger load has not been simulated.
+- clk, g1_1, g1_0, g2_1, g2_0, ref_sel, ext_levels, track, acquire: CMOS gate inputs, driven in every bench through 1 kOhm with 10 ns edges.
+
 Operating conditions
 --------------------
 
@@ -235,6 +251,50 @@ Sign-off runs three corners of process, supply and temperature, with the kit's r
      - 1.9 V
      - 70 C
      - low
+
+Application
+-----------
+
+Application circuit
+~~~~~~~~~~~~~~~~~~~
+
+::
+
+                     +----------- vdd (1.7 to 1.9 V) ----------------+
+                     |                                               |
+                  500 nA source                            +---------+----------+
+                  from vdd                                 |       savwake      |
+                     |                                     |                    |
+                     +-------------------------- ibias ----+                    |
+                                                           |                    |
+     PVDF film     10 mH    0.41 nF                        |                    |
+     1.14 nF        ____     ||                            |                    |
+   +---||---+   +--|____|--+-||-+                          |                    |
+   |        |   |          |    |                          |                    |
+   +--------+---+----------+----+------------------- inp --+                    |
+   |        |   |          |    |                          |                    |
+   +--------+---+----------+----+------------------- inn --+    env ---(probe)  |
+                                                           |    dout --+        |
+                                                           |  gain, ref_sel,    |
+                                                           |  track, acquire  <-+-- savwake_logic
+                                                           |  vslice, vovl <- trim DAC (or ext_levels low)
+                                                           +--------------------+
+                                                                clk <- 1 kHz from the microcontroller
+
+The film, the 10 mH inductor and the 0.41 nF capacitor all sit in parallel across inp and inn, off chip, and resonate at 40.6 kHz with a Q of 14 (36.3 kOhm, the film's own loss). No part of the tank returns to ground: the channel sets the input common mode at about 0.7 V inside. The bias source is a current of 500 nA from vdd into ibias; any source with the compliance of the pin loads table will do, and the benches use an ideal one that ramps with vdd. clk is the microcontroller's 1 kHz clock, from a divider of its 32.768 kHz crystal or another source that stays within 1 kHz. With ext_levels high the two reference levels come from the pins, set 40 mV and 0.9 V above the no-signal envelope V0 by a trim made at test; with ext_levels low they come from the levels block and the pins may be left tied to vss. ``savwake_logic`` drives the gain, ref_sel, track and acquire pins and takes dout; its recal, wake_clr, wake_word and max_errors come from the microcontroller, and wake is its interrupt.
+
+Power-up sequence
+~~~~~~~~~~~~~~~~~
+
+The integrator must keep this sequence; the benches that start from a supply ramp (supply, cal_30uv, cal_300uv, ook_internal) follow it.
+
+1. Ramp vdd from 0 V to 1.7 to 1.9 V in 100 us or less, with the 500 nA bias rising with it. clk may run or stay low.
+2. Hold rst_n low until at least 2 ms after vdd reaches 1.7 V. The channel reaches its operating point within 0.51 to 0.71 ms of the ramp's end over the corners (startup row, limit 2 ms), and the 2 ms cover every corner.
+3. Set wake_word and max_errors before rst_n rises, and keep them steady while the logic runs; a change takes effect at the next comparison.
+4. Run clk at 1 kHz from before rst_n rises. The logic leaves reset at the second falling edge after rst_n rises, and acquire stays high for three more falling edges, so the levels block follows the silent envelope for 4 to 5 ms after rst_n. The input should be silent then: a tone in that time raises the slice to above the tone's own envelope, which makes that tone undetected until the next return to LISTEN.
+5. With ext_levels high, apply vslice and vovl before rst_n rises; with ext_levels low nothing more is needed.
+
+A later loss of vdd below 1.7 V needs the same sequence again. ibias may not be removed while vdd is up, because the vga and mixer gates are biased through elements that take up to 2 ms to settle again.
 
 Operation
 ---------
@@ -373,6 +433,64 @@ The correlator runs from cal_done until the return to LISTEN. It shifts each dec
 
 A continuous tone disagrees with a word in 3 samples for each of its zeros, and silence in 3 for each of its ones, so a legal word is never matched by either. Note that a word shifted by one bit behind the preamble differs from the word in at most one bit (3 samples), so it is matched whenever the effective max_errors is 3 or more.
 
+Packet format
+~~~~~~~~~~~~~
+
+::
+
+    |<---- preamble: tone, at least 20 ms ---->|<------ word: 16 bits at 250 bps, 64 ms ------>|
+    ____________________________________________      ____      ________ ...
+                                                |____|    |____|        |___ ...
+                                                 b15=0  b14  b13 ...                      b0
+                                                 (most significant bit first, 4 ms a bit)
+
+The preamble carries the two tone decisions that start the calibration and the calibration itself (up to about 14 ms). A bit is a mark (tone) for 1 and a space for 0, and the word's first bit must be 0 so that the preamble's end is seen. The default word of the benches is 0x0F35 with max_errors 3.
+
+Wake-up timing
+~~~~~~~~~~~~~~
+
+How small a packet is still decided, and how often silence alone would wake the channel, are estimated from .noise in the behavioural model section (decision_sensitivity_uv and false_wakes_per_hour in the table of estimates), because ngspice devices are silent in transient.
+
+Times are in periods of clk (1 ms). The fixed ones follow from the logic (``logic/savwake_calibration.sv``, ``logic/savwake_correlator.sv``, ``logic/savwake_sync.sv``); the measured ones come from the logic bench around the model's envelope form at tt and from the transistor calibration benches, in the runs named in the logic case table and the electrical characteristics.
+
+.. list-table:: Wake-up timing
+   :header-rows: 1
+   :widths: 34 26 40
+
+   * - Event
+     - Time
+     - Note
+   * - reset release
+     - 2nd falling edge after rst_n rises
+     - rst_n is taken at once and released through two flip-flops
+   * - acquire after reset, recal or an unmatched return to LISTEN
+     - 3 falling edges
+     - 4 to 5 ms after rst_n rises
+   * - LISTEN to calibration
+     - 2 tone decisions in a row
+     - vovl is selected at the falling edge after the second
+   * - one code step
+     - 2 periods
+     - one decision read against vovl, one skipped while env follows the new code
+   * - decisions at one code
+     - at most 16
+     - then the calibration ends at that code
+   * - calibration, 30 uV to 3 mV rms
+     - 0 to 13.3 ms
+     - logic bench: 0 ms at code 6, 8.3 ms at 100 uV (code 3), 11.3 ms at 300 uV (code 1), 13.3 ms at 1 and 3 mV (code 0 with overload); transistors: cal_30uv and cal_300uv settle rows
+   * - first comparison of the word
+     - 64 decisions after cal_done
+     - then at every decision
+   * - wake after the packet's start
+     - 93 to 94 ms
+     - logic bench, 24 ms of preamble and the default word; wake comes at the third sample of the word's last bit
+   * - HOLD to LISTEN on recal or wake_clr
+     - 3rd falling edge after the pulse
+     - each is caught by an asynchronous set and passes two flip-flops, so a pulse of one 32.768 kHz period is kept (wake_clear and recal_in_calibration cases, LISTEN 3.1 ms after the pulse)
+   * - HOLD to LISTEN without a request
+     - 96 clean decisions in a row, or 256 decisions after cal_done without a match
+     - a lost tone or a stale code cannot hold the channel (tone_stops and silence_fewest_ones cases)
+
 In the testbenches the logic runs in ngspice's d_cosim with Icarus Verilog, and its outputs reach the channel through kit standard-cell buffers (sky130_fd_sc_hd__buf_2) at transistor level. The calibration testbenches start from a supply ramp with every node at 0 V.
 
 .. figure:: calibration.png
@@ -381,6 +499,12 @@ In the testbenches the logic runs in ngspice's d_cosim with Icarus Verilog, and 
 
 Electrical characteristics
 --------------------------
+
+The summary gives the main figures as minimum, typical and maximum: min and max are the smallest and largest of the three corners tt, ss_cold and ff_hot, typ is tt, and a figure judged at tt alone has a typ only. Mismatch samples are left out of it; their ranges are in the tables that follow.
+
+.. written by doc/table.py (summary), edit that script rather than this table
+
+.. end of summary
 
 The tables give the specification's rows and the project's own design rows, each with its limit and its figure at the three corners. Where a row is judged over mismatch samples, the column gives the range of the samples. The comparator offset rows give the mean less and plus three sigma.
 
@@ -996,49 +1120,24 @@ Behavioural model
      - ac runs of each block at 40.6 kHz; .noise at 4.06 and 40.6 kHz for white and flicker noise
    * - vga
      - gain from the tail's gm over each setting's output conductance; the gain bits decoded by smooth steps
-     - differential output limited at vmax0 to vmax3, the level where one diode load cuts off
-     - ac runs at the four settings; a transient at 0.4 V peak input for each limit
+     - vexp atanh(u / vexp) for a linear output u, the gain rise of a diode load near cut-off, then a limit at vmax0 to vmax3; vexp for each setting and for each of the two places (vga1, vga2)
+     - ac runs at the four settings; a transient at 0.4 V peak input for each limit; a transient at 0.5 and 60 mV peak out, in a vga's or the mixer's load, for vexp
    * - mixer
      - conversion gain a2 (differential current over mean square input), output resistance, pole, output common mode
      - a2 vlin^2 tanh^2(vd / vlin)
      - mean output current at 7 and 106 mV rms input, held outputs
    * - baseband
      - transimpedance, main pole, V0; op-amp gain, unity-gain frequency and output resistance above its main pole; input capacitance
-     - op-amp output limits, clipped ahead of its pole
+     - op-amp output limits, clipped ahead of its pole, where its open-loop gain falls to 20 dB
      - ac runs of the idle mixer, bbfb and opamp; a dc sweep of the open-loop opamp; env's impedance at 100 MHz
 
-Agreement with the transistors is the model_agreement row, carrier-band gain at code 6 at each corner. The model leaves out the vga's rise in gain before its output limit (each diode load carries its side's current less the branch current, so its resistance rises as that side's current falls), so large tones settle one code lower on the transistors than around the model. The noise sources act in .noise only, because ngspice runs devices silent in transient; the sensitivity row computes the square law's signal-by-noise and noise-by-noise terms from them.
+Agreement with the transistors is judged twice at each corner. The model_agreement row compares the carrier-band gain at code 6 in ac. The model_envelope_error row compares the envelope step of a 30 uV rms tone at code 6, with the chain's noise sized from .noise in both, which is where the large-signal laws act: the carrier at the mixer input is then 47 to 64 mV rms. Each vga diode load carries its side's half of the tail less the branch current, so as that side's current falls the diode nears cut-off and the gain rises, by about 0.6 dB at 60 mV peak out for setting 3. The model's vga law is fitted to that rise at 60 mV peak out in each setting's own load, and with it a 300 uV tone settles at code 1 around the model, as on the transistors (cal_300uv), where the law's absence gave code 2. The noise sources act in .noise only, because ngspice runs devices silent in transient; the sensitivity row computes the square law's signal-by-noise and noise-by-noise terms from them.
 
 The model bench also prints two estimates from the same terms. decision_sensitivity_uv is the tank level at which a mark at code 6 falls below the specification's 40 mV slice, raised by the comparator offset's 20 mV limit, in 1e-3 of its decisions. false_wakes_per_hour is the rate of false wake-ups in silence at the 40 mV slice for the word 0x0F35 and max_errors 3, from the probability that a silent decision reads tone, two such decisions in a row starting a calibration, and the correlator's threshold over the hold that follows; decisions 1 ms apart are taken as independent. Both are estimates, because ngspice has no periodic noise analysis.
 
-.. list-table:: Estimates from .noise and the square law, model bench, signoff run of commit 80b31ba, 2026-12-23
-   :header-rows: 1
-   :widths: 40 20 20 20
+.. written by doc/table.py (estimates), edit that script rather than this table
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - decision_sensitivity_uv (uV rms)
-     - 13.0
-     - 10.0
-     - 20.6
-   * - sensitivity_uv, 10 dB output SNR (uV rms)
-     - 7.57
-     - 6.52
-     - 9.29
-   * - silent envelope spread (mV)
-     - 6.58
-     - 9.75
-     - 3.12
-   * - false calibrations an hour
-     - 1.3e-12
-     - 1.5e-3
-     - 1.6e-68
-   * - false wake-ups an hour
-     - below 1e-90
-     - below 1e-90
-     - below 1e-90
+.. end of estimates
 
 The logic bench needs about two seconds of simulated time over its cases, and CI runs it once clean and once for each of three planted logic faults, which the carrier-level model cannot afford (about 1.3 s of CPU for each millisecond with the chain's noise, in a probe run of a 30 ms case at tt that is not kept in the repository). ``model/envelope.spice`` therefore holds the model's envelope form, ``savwake_envelope``, which simulates no carrier. Its input amp is the rms carrier across the tank, behind the tank's own envelope time constant of 0.11 ms. The ``envelope`` module of ``model/savwake.va`` passes the carrier's amplitude through the lna and cbamp pairs and the two vgas by the fundamental of each stage's large-signal law, and gives the mean of the mixer's square law over a carrier period, into the same ``baseband`` module as the carrier form. Its stage gains at 40.6 kHz come from ac runs of the carrier form at every code (``model/envelope.py``). The chain's noise enters at its input as two seeded sequences sized from .noise of the carrier form at code 6: the in-phase noise at the carrier, as noise on amp with the density S at 40.6 kHz referred to the tank (32.3 nV/rtHz at tt), and the noise's own power, whose mean (the integral of S) sets the pedestal and whose spread has a low-frequency density of twice the integral of S squared. The transistor comparator, refmux and, where a case uses the on-chip levels, the levels block and bias follow. The row envelope_model_error compares the envelope step of a 30 uV rms tone at code 6 in both forms, with the chain's noise in each.
 

@@ -148,9 +148,9 @@ The plan was reviewed twice by reading and hand calculation, once before design 
    * - F4
      - The model was compared with the transistors at small signal only, and a 300 uV tone settles one code lower on the transistors than around the model.
      - serious
-     - The carrier gain is to be extracted at the working level, and the envelope step compared too; this comes with the wake-up logic.
-     - a project row on the model's 30 uV envelope step
-     - not yet built
+     - The model's vga has the gain rise of its diode loads, fitted at 60 mV peak out in each setting's own load; its op-amp limit is taken where the open-loop gain falls to 20 dB. A 300 uV tone now settles at code 1 around the model, as on the transistors.
+     - row model_envelope_error (30 uV envelope step, model against transistors, at every corner); logic bench cases at 300 uV expecting code 1
+     - yes
    * - F5
      - The controller never leaves HOLD, and an envelope on the overload level keeps it in STEP at code 0.
      - serious
@@ -160,9 +160,9 @@ The plan was reviewed twice by reading and hand calculation, once before design 
    * - F6
      - At the specified sensitivity the mean envelope step is at or below the 40 mV slice, so no mark is decided at ff_hot.
      - serious
-     - A decision sensitivity at the slice is to be printed beside the specified figure; this comes with the wake-up logic.
-     - model bench, figure decision_sensitivity_uv
-     - not yet built
+     - The model bench prints a decision sensitivity at the slice, raised by the comparator offset's limit, beside the specified figure, and an estimate of false wake-ups in silence.
+     - model bench, figures decision_sensitivity_uv and false_wakes_per_hour at every corner; the datasheet's table of estimates
+     - yes
    * - F7
      - OpenSTA keeps times in float32, so at a 1 ms period every slack is a multiple of 58 ps and the 5% derate falls below one step.
      - minor
@@ -190,9 +190,9 @@ The plan was reviewed twice by reading and hand calculation, once before design 
    * - F11
      - Few comments were bare labels, files opened with summaries, and the datasheet lacked loads, min/typ/max columns, timing, an application circuit and the power-up sequence.
      - minor
-     - The comments of every file touched are rewritten. The datasheet's missing sections come with the wake-up logic.
-     - read at review
-     - in part
+     - The comments of every file touched are rewritten. The datasheet has pin loads and a summary with min, typ and max over the corners, a wake-up timing table, the packet format, an application circuit and the power-up sequence.
+     - rows input_resistance, input_capacitance, ibias_compliance, env_output_impedance and level_pin_current at every corner; the rest read at review
+     - yes
    * - F12
      - The supply bench fed 500 nA from t = 0 while vdd ramped, and the reference levels had no source impedance.
      - minor

@@ -154,6 +154,101 @@ def logic_cases(root, run):
     return list_table("Logic bench cases, around the model's envelope form at tt", header, body, [10, 26, 22, 28, 14])
 
 
+def nominal(folder):
+    """Row values at the corners themselves, mismatch samples left out."""
+    values = {}
+    with open(folder / "spec/values.csv", newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row["where"] in CORNERS:
+                values.setdefault(row["row"], {})[row["where"]] = float(row["value"])
+    return values
+
+
+def min_typ_max(found):
+    """Smallest and largest over the corners, and the figure at tt."""
+    if not found:
+        return ["", "", ""]
+    if len(found) < len(CORNERS):
+        return ["", number(found["tt"]) if "tt" in found else "", ""]
+    return [number(min(found.values())), number(found["tt"]), number(max(found.values()))]
+
+
+# rows of the summary: row name, quantity, unit
+SUMMARY = (
+    ("supply_current", "supply current, idle, clock running", "uA"),
+    ("startup", "start-up from a 100 us supply ramp", "ms"),
+    ("carrier_gain", "carrier-band gain at code 6", "dB"),
+    ("gain_range", "gain range, code 6 over code 0", "dB"),
+    ("input_noise", "input-referred noise at 40.6 kHz", "nV/rtHz"),
+    ("sensitivity", "sensitivity, 10 dB output SNR (estimate)", "uV rms"),
+    ("main_swing", "envelope swing at 30 uV rms, code 6", "mV"),
+    ("envelope_ripple", "81.2 kHz ripple on env in a mark", "mV"),
+    ("bbfb_pole", "main envelope pole", "Hz"),
+    ("levels_slice_offset", "on-chip slice above the tracked mean", "mV"),
+    ("levels_current", "levels block current", "uA"),
+    ("opamp_phase_margin", "baseband loop phase margin", "deg"),
+)
+
+# pin loads: pin, row name, quantity, unit
+PINS = (
+    ("inp, inn", "input_resistance", "input resistance at 40.6 kHz, differential, parallel form", "MOhm"),
+    ("inp, inn", "input_capacitance", "input capacitance at 40.6 kHz, differential, parallel form", "pF"),
+    ("ibias", "ibias_compliance", "pin voltage at 500 nA into the pin", "V"),
+    ("env", "env_output_impedance", "output impedance at 250 Hz, comparator and levels block on it", "Ohm"),
+    ("vslice, vovl", "level_pin_current", "input current, the larger of the two", "nA"),
+)
+
+
+def summary(root, run):
+    values = nominal(root / "savwake")
+    body = []
+    for name, quantity, unit in SUMMARY:
+        if name not in values:
+            raise SystemExit(f"summary: no value of {name} in the run")
+        body.append([quantity, *min_typ_max(values[name]), unit, name])
+    header = ["Quantity", "Min", "Typ", "Max", "Unit", "Row"]
+    return list_table(f"Summary over the corners, {run}", header, body, [40, 10, 10, 10, 10, 20])
+
+
+def pin_loads(root, run):
+    values = nominal(root / "savwake")
+    body = []
+    for pin, name, quantity, unit in PINS:
+        if name not in values:
+            raise SystemExit(f"pin loads: no value of {name} in the run")
+        body.append([pin, quantity, *min_typ_max(values[name]), unit, name])
+    header = ["Pin", "Quantity", "Min", "Typ", "Max", "Unit", "Row"]
+    return list_table(f"Pin loads, carrier bench, {run}", header, body, [12, 36, 9, 9, 9, 8, 17])
+
+
+# figures of the model bench's log: name, label, format
+ESTIMATES = (
+    ("decision_sensitivity_uv", "decision_sensitivity_uv (uV rms)", "{:.1f}"),
+    ("sensitivity_uv", "sensitivity_uv, 10 dB output SNR (uV rms)", "{:.2f}"),
+    ("silent_sigma_mv", "silent envelope spread (mV)", "{:.2f}"),
+    ("false_calibrations_per_hour", "false calibrations an hour", "{:.1e}"),
+    ("false_wakes_per_hour", "false wake-ups an hour", "{:.1e}"),
+)
+
+
+def estimates(root, run):
+    found = {}
+    for corner in CORNERS:
+        text = (root / "savwake/spec/model" / corner / "command.log").read_text()
+        found[corner] = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    body = []
+    for name, label, style in ESTIMATES:
+        line = [label]
+        for corner in CORNERS:
+            if name not in found[corner]:
+                raise SystemExit(f"model bench {corner}: no {name} in the log")
+            value = found[corner][name]
+            line.append("below 1e-90" if name.endswith("per_hour") and value < 1e-90 else style.format(value))
+        body.append(line)
+    header = ["Figure", *CORNERS]
+    return list_table(f"Estimates from .noise and the square law, model bench, {run}", header, body, [40, 20, 20, 20])
+
+
 def replace(document, name, text):
     begin, end = BEGIN.format(name), END.format(name)
     start, stop = document.find(begin), document.find(end)
@@ -182,6 +277,9 @@ def main(argv=None):
     document = replace(document, "gain codes", gain_codes(root, run))
     document = replace(document, "layout", layout(root, run))
     document = replace(document, "logic cases", logic_cases(root, run))
+    document = replace(document, "summary", summary(root, run))
+    document = replace(document, "pin loads", pin_loads(root, run))
+    document = replace(document, "estimates", estimates(root, run))
     DATASHEET.write_text(document)
     print(f"wrote the tables of {DATASHEET} from {root}")
     return 0
