@@ -1,5 +1,5 @@
 * 5-bit binary-weighted charge-redistribution dac, top plate sampled on lo
-.subckt sardac vdd vss env lo hi sample b4 b3 b2 b1 b0 top
+.subckt sardac vdd vss env lo hi sample b4 b3 b2 b1 b0 top ref
 
 * sample phases
 * the top plate opens on sample itself, the bottom plates leave env one delay
@@ -31,6 +31,14 @@ xmtpip toppb samplet vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xmtpin toppb samplet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtopn top samplet lo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtopp top toppb lo vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* comparator reference, lo held as top is
+* ref is released with top and holds as much capacitance to ground as the array,
+* so the comparator's kickback at each decision falls alike on both inputs and
+* cancels; lo behind its 1 MOhm tap took it alone and turned 1 mV decisions.
+xmrefn ref samplet lo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrefp ref toppb lo vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
 
 * bit switches at minimum size: the references' MOhm taps, not the switch,
 * set the settling, and a small gate couples least into the levels
@@ -206,6 +214,7 @@ xcd_0 top botd sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * wire loads, estimates
 cwtop top vss 10f
+cwref ref vss 10f
 cwbot4 bot4 vss 8f
 cwbot3 bot3 vss 5f
 cwbot2 bot2 vss 3f

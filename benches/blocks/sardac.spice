@@ -89,8 +89,8 @@ rb0 b0d b0 1k
 rsarclk sarclkd sar_clk 1k
 
 * dac and sarcomp on their own supply source for the charge
-xdut vdda 0 env lo hi sample b4 b3 b2 b1 b0 top sardac
-xsarcomp vdda 0 lo top sar_clk sar_dout comparator
+xdut vdda 0 env lo hi sample b4 b3 b2 b1 b0 top ref sardac
+xsarcomp vdda 0 ref top sar_clk sar_dout comparator
 csar_dout sar_dout 0 5f
 
 * a second dac on the same bits, lo and hi from the pins through 10 kOhm;
@@ -102,13 +102,13 @@ vlop lopd 0 0.59
 rlop lopd lop 10k
 vhip hipd 0 1.49
 rhip hipd hip 10k
-xpin vdd 0 envp lop hip sample b4 b3 b2 b1 b0 topp sardac
-xsarcomp_pin vdd 0 lop topp sar_clk outp comparator
+xpin vdd 0 envp lop hip sample b4 b3 b2 b1 b0 topp refp sardac
+xsarcomp_pin vdd 0 refp topp sar_clk outp comparator
 coutp outp 0 5f
 
 .control
 set num_threads=1
-save v(env) v(top) v(lo) v(topp) v(lop) v(outp) i(vdda)
+save v(env) v(top) v(lo) v(ref) v(topp) v(lop) v(refp) v(outp) i(vdda)
 tran 0.1u 790u
 let t_fall = 50.517578e-6
 let t_msb = 81.035156e-6
@@ -117,8 +117,8 @@ let t_conv = 620.517578e-6
 let period = 30.517578e-6
 
 * trial levels less env, read at the end of each code, from the taps and the pins
-let top_lo = v(top) - v(lo)
-let pin_top_lo = v(topp) - v(lop)
+let top_lo = v(top) - v(ref)
+let pin_top_lo = v(topp) - v(refp)
 let trial = vector(32)
 let pin_trial = vector(32)
 let k = 0
@@ -198,14 +198,14 @@ foreach level 0.45 0.62 0.75
   alter vhip dc = $&hi_level
   alter vep dc = $level
   tran 0.1u 82u
-  let dif = v(topp) - v(lop)
+  let dif = v(topp) - v(refp)
   meas tran offset find dif at=65.6u
   let env_below = $level + (offset + 1e-3)/$gain
   let env_above = $level + (offset - 1e-3)/$gain
   set env_above = "$&env_above"
   alter vep dc = $&env_below
   tran 0.1u 82u
-  let dif = v(topp) - v(lop)
+  let dif = v(topp) - v(refp)
   meas tran od find dif at=65.6u
   meas tran decision find v(outp) at=80.9u
   if decision < 0.9
@@ -217,7 +217,7 @@ foreach level 0.45 0.62 0.75
   end
   alter vep dc = $env_above
   tran 0.1u 82u
-  let dif = v(topp) - v(lop)
+  let dif = v(topp) - v(refp)
   meas tran od find dif at=65.6u
   meas tran decision find v(outp) at=80.9u
   if decision > 0.9
