@@ -9,7 +9,7 @@ all: logic layout model noise
 logic: build/logic/savwake_logic.vvp
 
 # LOGIC_SOURCES can name another copy of the logic, to see the reset test or the bench fail
-LOGIC_SOURCES ?= logic/savwake_sync.sv logic/savwake_calibration.sv logic/savwake_correlator.sv logic/savwake_logic.sv
+LOGIC_SOURCES ?= logic/savwake_sync.sv logic/savwake_calibration.sv logic/savwake_correlator.sv logic/savwake_sar.sv logic/savwake_logic.sv
 
 build/logic/savwake_logic.vvp: $(LOGIC_SOURCES) logic/savwake_logic_cosim.sv
 	mkdir -p $(dir $@)

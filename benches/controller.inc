@@ -1,19 +1,21 @@
 * microcontroller pins: recal and wake_clr held low through 1 kOhm, wake word 0x0F35
-* and max_errors 3 tied at the bridge
+* and max_errors 3 tied at the bridge; sar_clk and sar_dout tied low there, and the
+* SAR outputs left on their own digital nets
 vmcu mcu_low 0 0
 rrecal mcu_low recal 1k
 rwclr mcu_low wclr 1k
 abridge [clk rst dout recal wclr
 + 0 0 0 0 vdd vdd vdd vdd 0 0 vdd vdd 0 vdd 0 vdd
-+ 0 0 vdd vdd]
++ 0 0 vdd vdd 0 0]
 + [dclk drst ddout drecal dwclr
 + dw15 dw14 dw13 dw12 dw11 dw10 dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0
-+ dm3 dm2 dm1 dm0] tologic
++ dm3 dm2 dm1 dm0 dsclk dsdout] tologic
 * one threshold: between two levels the bridge reads unknown, and Icarus
 * takes 1 to x and x to 0 as two falling edges, which stepped the code twice
 .model tologic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 acal [dclk drst ddout drecal dwclr dw15 dw14 dw13 dw12 dw11 dw10 dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0
-+ dm3 dm2 dm1 dm0] [dg11 dg10 dg21 dg20 dsel ddone dover dtrk dacq dwake] controller
++ dm3 dm2 dm1 dm0 dsclk dsdout] [dg11 dg10 dg21 dg20 dsel ddone dover dtrk dacq dwake
++ dsclkg dsample dbits4 dbits3 dbits2 dbits1 dbits0 dvalid dcode4 dcode3 dcode2 dcode1 dcode0] controller
 adac [dg11 dg10 dg21 dg20 dsel ddone dover dtrk dacq dwake]
 + [ag11 ag10 ag21 ag20 asel cal_done overload atrk aacq awake] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n

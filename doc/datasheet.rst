@@ -163,8 +163,25 @@ The wake-up logic ``savwake_logic`` drives the channel's pins of the same names 
    * - wake
      - output
      - the word was received, held until wake_clr
+   * - sar_clk
+     - input
+     - the SAR's 32.768 kHz bit clock, asynchronous to clk
+   * - sar_dout
+     - input
+     - the SAR comparator's decision, taken on the rising edge of sar_clk_gated
+   * - sar_clk_gated
+     - output
+     - sar_clk during the five trials of a conversion and low otherwise, to the channel's sar_clk pin
+   * - sar_sample, sar_bits[4:0]
+     - output
+     - the DAC's sample phase and trial bits, all low outside the trials
+   * - sar_valid, sar_code[4:0]
+     - output
+     - conversion ended, and its code from the slice level (0) to the overload level (31), both held until the next conversion starts
 
 acquire is high during reset and for three falling edges of clk after the logic leaves reset, after recal and after each return to LISTEN that did not end in a match. The logic leaves reset at the second falling edge after rst_n is released, so acquire lasts 4 to 5 ms after reset. track is high from reset until calibration starts and again from each return to LISTEN.
+
+Each falling edge of clk starts a conversion in the sar_clk domain. The edge passes two flip-flops clocked on the falling edge of sar_clk and is detected at a third, sar_sample is then high for one sar_clk period, and the five trials follow, most significant bit first. A trial bit is set on a falling edge of sar_clk, the comparator decides on the next rising edge of sar_clk_gated, and the falling edge after that keeps the bit if sar_dout is 1 and clears it otherwise. sar_valid rises with the new sar_code 8 to 9 sar_clk periods after the falling edge of clk (274.7 us at most, against the 305 us allowed), and falls when the next conversion starts. The SAR's flip-flops are reset at once with the rest of the logic, and leave reset at the second falling edge of sar_clk after the clk domain has left it. sar_clk_gated comes from the kit's latch-based clock gate (sky130_fd_sc_hd__dlclkp_1), so each of its pulses is a whole high phase of sar_clk.
 
 Pin loads
 ~~~~~~~~~

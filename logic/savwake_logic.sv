@@ -8,6 +8,8 @@ module savwake_logic (
     input  logic        wake_clr,
     input  logic [15:0] wake_word,
     input  logic [3:0]  max_errors,
+    input  logic        sar_clk,
+    input  logic        sar_dout,
     output logic [1:0]  g1,
     output logic [1:0]  g2,
     output logic        ref_sel,
@@ -15,7 +17,12 @@ module savwake_logic (
     output logic        overload,
     output logic        track,
     output logic        acquire,
-    output logic        wake
+    output logic        wake,
+    output logic        sar_clk_gated,
+    output logic        sar_sample,
+    output logic [4:0]  sar_bits,
+    output logic        sar_valid,
+    output logic [4:0]  sar_code
 );
 
     logic reset_n;
@@ -70,6 +77,18 @@ module savwake_logic (
         .max_errors(max_errors),
         .matched   (matched),
         .wake      (wake)
+    );
+
+    savwake_sar sar (
+        .sar_clk      (sar_clk),
+        .reset_n      (reset_n),
+        .clk          (clk),
+        .sar_dout     (sar_dout),
+        .sar_clk_gated(sar_clk_gated),
+        .sar_sample   (sar_sample),
+        .sar_bits     (sar_bits),
+        .sar_valid    (sar_valid),
+        .sar_code     (sar_code)
     );
 
 endmodule

@@ -78,13 +78,18 @@ vm1 m1 0 {errorbit(1)}
 vm0 m0 0 {errorbit(0)}
 
 * logic in d_cosim; its outputs reach the model through 1 kOhm with 10 ns edges
+* sar_clk and sar_dout are tied low at the bridge and the SAR outputs left on their own
+* digital nets, because no case measures the SAR; resistors on new nodes changed the
+* transient's steps enough to move the on_overload case by one code
 .model tologic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-abridge [clk rst dout recal wclr w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 m3 m2 m1 m0]
+abridge [clk rst dout recal wclr w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 m3 m2 m1 m0
++ 0 0]
 + [dclk drst ddout drecal dwclr dw15 dw14 dw13 dw12 dw11 dw10 dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0
-+ dm3 dm2 dm1 dm0] tologic
++ dm3 dm2 dm1 dm0 dsclk dsdout] tologic
 .model logic d_cosim simulation="ivlng" sim_args=["savwake_logic.vvp"]
 alogic [dclk drst ddout drecal dwclr dw15 dw14 dw13 dw12 dw11 dw10 dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0
-+ dm3 dm2 dm1 dm0] [dg11 dg10 dg21 dg20 dsel ddone dover dtrk dacq dwake] logic
++ dm3 dm2 dm1 dm0 dsclk dsdout] [dg11 dg10 dg21 dg20 dsel ddone dover dtrk dacq dwake
++ dsclkg dsample dbits4 dbits3 dbits2 dbits1 dbits0 dvalid dcode4 dcode3 dcode2 dcode1 dcode0] logic
 .model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
 adac [dg11 dg10 dg21 dg20 dsel ddone dover dtrk dacq dwake]
 + [ag11 ag10 ag21 ag20 asel cal_done overload atrk aacq wake] fromlogic

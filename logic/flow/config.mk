@@ -5,7 +5,7 @@ export DESIGN_NAME = savwake_logic
 export DESIGN_NICKNAME = savwake_logic
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(addprefix $(LOGIC_DIR)/,savwake_sync.sv savwake_calibration.sv savwake_correlator.sv savwake_logic.sv)
+export VERILOG_FILES = $(addprefix $(LOGIC_DIR)/,savwake_sync.sv savwake_calibration.sv savwake_correlator.sv savwake_sar.sv savwake_logic.sv)
 export SDC_FILE = $(FLOW_DIR)/savwake_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
