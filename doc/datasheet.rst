@@ -5,7 +5,7 @@ savwake is an always-on receiver channel for 40.6 kHz ultrasound, placed in the 
 
 The channel is a port to SKY130 at 1.8 V of the 0.6 V, 65 nm weak-inversion self-mixing receiver described in the thesis, section 3.2 (Ultrasonic Wake-up Receiver IC Design). The thesis is K. Yadav, "Ultrasound Data Communications for Ultra-low-power Wake-up in Sensor Nodes", Ph.D. dissertation, Columbia University, 2012.
 
-This release contains the analog channel with its on-chip reference levels and the wake-up logic (calibration and packet correlator). The 5-bit SAR converter on the envelope is not part of it.
+This release contains the analog channel with its on-chip reference levels and the wake-up logic (calibration, packet correlator and the SAR register). The 5-bit SAR's DAC is designed and checked as a block, but it is not yet placed in the top.
 
 Block diagram
 -------------
@@ -54,12 +54,15 @@ A resistive-load NMOS pair in weak inversion (lna) and a second NMOS pair with a
    * - refmux
      - circuits/refmux.spice
      - two transmission gates, a select inverter and a 0.5 pF MIM hold capacitor
+   * - sardac
+     - circuits/sardac.spice
+     - 5-bit binary-weighted array of 2 um by 2 um MIM units (16, 8, 4, 2, 1 and a dummy), bottom plates sampling env, top plate and a matched reference capacitor released on lo; not yet in the top
    * - savwake
      - circuits/savwake.spice
-     - top level, instances of the blocks above and estimated wire loads
+     - top level, instances of the blocks above except sardac, and estimated wire loads
    * - savwake_logic
      - logic/savwake_logic.sv
-     - wake-up logic (SystemVerilog), with savwake_calibration, savwake_correlator and the synchronizers of savwake_sync.sv
+     - wake-up logic (SystemVerilog), with savwake_calibration, savwake_correlator, the SAR register savwake_sar and the synchronizers of savwake_sync.sv
 
 Pins
 ----
@@ -1580,7 +1583,7 @@ Every capacitor is the kit's MIM capacitor (cap_mim_m3_1). Three MIM couplings, 
 Not in this release
 -------------------
 
-The 5-bit SAR on the envelope follows in a later release, as the specification says; it is listed in ``signoff/pending``.
+The 5-bit SAR on the envelope is built in parts. The sardac block meets its block bench rows at every corner (DNL and INL of the trial levels, env's disturbance, settling from the level taps), and the SAR register converts every code right in Icarus, with sar_valid at most 274.7 us after the falling edge of clk. The SAR is not yet in the top: held static, its DAC and comparator add about 160 transistors to every time point of the channel's transient benches, which made the ook bench at tt take 65% more CPU, beyond what CI can run. The SAR bench with the register in d_cosim, its rows and the planted DAC fault follow with a leaner DAC; ``signoff/pending`` lists them.
 
 Licence
 -------

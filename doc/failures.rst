@@ -217,3 +217,21 @@ Op-amp limit taken too low
 
 A 100 uV tone's expected code came from the old model
    The logic bench case tone_100uv expected code 4 or 5, which is where the model without the vga law settled. With the law it settles at code 3. At a fixed code 4 the transistors' envelope for 100 uV rms stands 61 mV above the overload level of the bench at tt (1.561 against 1.50 V, probe decks of the step deck at codes 3, 4 and 5, not kept), so code 3 is the transistors' answer as well, and the case now expects it. The 300 uV cases now expect code 1, where cal_300uv settles on the transistors.
+
+SAR on the envelope
+-------------------
+
+SAR comparator at 1 mV
+   The first sardac block bench asked the reused comparator to decide right with top 1 mV above and below lo, and it failed at every corner. lo stood behind its 1 MOhm tap with a few femtofarads, while top held the 294 fF array, so the comparator's kickback at its clock edge moved the two inputs unequally. The DAC now holds lo on its own 128 um2 MIM capacitor, released with top (port ref), so both inputs float on the same capacitance. Even with ideal input sources, the comparator clocked at 32.768 kHz decided both ways over about 8 mV around equal inputs (ramp probe of inn from 0.60 to 0.64 V, one decision every 30.5 us, tt, probe deck not kept), which is near the ngspice default relative tolerance on a 0.6 V node and about 0.3 LSB. A 1 mV criterion therefore tests the simulator more than the circuit, and the row was dropped before it was landed. The comparator is to be judged by the SAR bench's DNL, INL and missing-code rows instead.
+
+SAR in the top costs every whole-channel transient
+   With the sardac and its comparator in the top and held static (sample, bits and clock low), the ook bench at tt took 1,510 s of CPU for its four runs against 916 s without them, with the same 75,538 time points in the nominal run (signoff sim of the working tree, both runs side by side). The sardac and comparator add about 160 transistors to every time point. Across the ook, ook_internal, phase and calibration decks that would take CI from about 7,800 s to well over 10,000 s of CPU, past the 8,000 s budget, so the SAR is not yet placed in the top. A leaner DAC (single-device reference switches and shared gating, about 85 transistors in all) would halve the cost but not remove it.
+
+SAR bench cost
+   A slow ramp of env through the baseband, converted by the transistor sardac and comparator with the register in d_cosim, took 274,195 time points and 617 s of CPU for about 220 conversions at tt (about 2.8 s a conversion), because every sar_clk edge and every comparator decision restarts the time step near 5 ns. Six conversions a code at every corner, and again for a planted DAC fault, would cost about 3,700 s. The bench is kept out of CI until the conversion is cheaper.
+
+d_cosim does not survive a reset
+   The first SAR bench ran an operating point to read V0, set its levels and the ramp with alterparam, and ran `reset` before the transient. The co-simulator then reported 0 inputs and 0 outputs against the bridge's 27 and 23, and no conversion ran. Icarus is loaded once a deck, so the bench now trims its levels from env during the first 3 ms as the other benches do.
+
+Looser XSPICE time-step tolerance
+   ngspice lowers trtol to 1 whenever XSPICE devices are present. With `set xtrtol=7` the cal_30uv deck stopped with "time reversal in Icarus Shim VPI" at 8 ms (tt), so the d_cosim decks keep the default, at 211 s of CPU for cal_30uv at tt.

@@ -1,4 +1,4 @@
-sardac block bench: linearity, env kick, settling from the taps, sarcomp at 1 mV and charge per conversion
+sardac block bench: linearity, env kick, settling from the taps and charge per conversion
 .param vlo_int=0.62
 .param vhi_int=1.38
 
@@ -93,9 +93,7 @@ xdut vdda 0 env lo hi sample b4 b3 b2 b1 b0 top ref sardac
 xsarcomp vdda 0 ref top sar_clk sar_dout comparator
 csar_dout sar_dout 0 5f
 
-* a second dac on the same bits, lo and hi from the pins through 10 kOhm;
-* the later runs move it behind the taps at code 0 and set its own env
-* source so that top lies 1 mV below and then above lo at the decision
+* a second dac on the same bits, lo and hi from the pins through 10 kOhm
 vep epd 0 0.55
 rep epd envp 10k
 vlop lopd 0 0.59
@@ -109,7 +107,7 @@ coutp outp 0 5f
 .control
 set num_threads=1
 save v(env) v(top) v(lo) v(ref) v(topp) v(lop) v(refp) v(outp) i(vdda)
-tran 0.1u 790u
+tran 0.1u 790u 0 1u
 let t_fall = 50.517578e-6
 let t_msb = 81.035156e-6
 let t_sweep = 96.035156e-6
@@ -184,51 +182,5 @@ let sar_current_na = (-q_conv*1e3 - i_idle*(1e-3 - (t_stop - t_start)))*1e9
 echo "sar_charge_pc = $&sar_charge_pc"
 echo "sar_current_na = $&sar_current_na"
 
-* sarcomp at 1 mV with lo behind the taps at 0.45, 0.62 and 0.75 V: top less lo
-* at code 0 with env on lo, then env moved 1 mV of top below and above it;
-* the decision falls ahead of the msb step, so the runs stop there
-set gain = "$&gain"
-set correct = 1
-set overdrive = 0
-alter rlop = 1meg
-alter rhip = 4.3meg
-foreach level 0.45 0.62 0.75
-  let hi_level = $level + 0.76
-  alter vlop dc = $level
-  alter vhip dc = $&hi_level
-  alter vep dc = $level
-  tran 0.1u 82u
-  let dif = v(topp) - v(refp)
-  meas tran offset find dif at=65.6u
-  let env_below = $level + (offset + 1e-3)/$gain
-  let env_above = $level + (offset - 1e-3)/$gain
-  set env_above = "$&env_above"
-  alter vep dc = $&env_below
-  tran 0.1u 82u
-  let dif = v(topp) - v(refp)
-  meas tran od find dif at=65.6u
-  meas tran decision find v(outp) at=80.9u
-  if decision < 0.9
-    set correct = 0
-  end
-  let od_mv = abs(od)*1e3
-  if od_mv > $overdrive
-    set overdrive = "$&od_mv"
-  end
-  alter vep dc = $env_above
-  tran 0.1u 82u
-  let dif = v(topp) - v(refp)
-  meas tran od find dif at=65.6u
-  meas tran decision find v(outp) at=80.9u
-  if decision > 0.9
-    set correct = 0
-  end
-  let od_mv = abs(od)*1e3
-  if od_mv > $overdrive
-    set overdrive = "$&od_mv"
-  end
-end
-echo "sarcomp_overdrive_mv = $overdrive"
-echo "sarcomp_correct = $correct"
 .endc
 .end

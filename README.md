@@ -25,9 +25,10 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 | comparator | `circuits/comparator.spice` | StrongARM latch with an SR latch |
 | refmux | `circuits/refmux.spice` | transmission gates that take the levels from the pins or from the levels block, then select the slice or overload level |
 | levels | `circuits/levels.spice` | on-chip slice and overload levels, tracked from the silent envelope (fast while acquire is high, slowly while track is high, held otherwise) |
-| top | `circuits/savwake.spice` | the channel, instantiating the blocks above |
+| sardac | `circuits/sardac.spice` | 5-bit binary-weighted MIM array of the SAR on env, checked on its own block bench; not yet in the top |
+| top | `circuits/savwake.spice` | the channel, instantiating the blocks above except sardac |
 | model | `model/savwake.va`, `model/channel.spice`, `model/envelope.spice` | Verilog-A model of the channel, in a carrier form and an envelope form |
-| savwake_logic | `logic/savwake_logic.sv` | wake-up logic (calibration, packet correlator, synchronizers), run in d_cosim by the calibration benches; also drives track, acquire and wake |
+| savwake_logic | `logic/savwake_logic.sv` | wake-up logic (calibration, packet correlator, SAR register, synchronizers), run in d_cosim by the calibration benches; also drives track, acquire and wake |
 
 ## Results
 
