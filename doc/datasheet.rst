@@ -553,7 +553,7 @@ Times are in periods of clk (1 ms). The fixed ones follow from the logic (``logi
      - logic bench, 24 ms of preamble and the default word; wake comes at the third sample of the word's last bit
    * - HOLD to LISTEN on recal or wake_clr
      - 3rd falling edge after the pulse
-     - each is caught by an asynchronous set and passes two flip-flops, so a pulse of one 32.768 kHz period is kept (wake_clear and recal_in_calibration cases, LISTEN 3.1 ms after the pulse)
+     - each is caught by an asynchronous set and passes two flip-flops, so a pulse of one 32.768 kHz period is kept (the wake_clear and recal_in_calibration cases check LISTEN 3.1 ms after the pulse)
    * - HOLD to LISTEN without a request
      - 96 clean decisions in a row, or 256 decisions after cal_done without a match
      - a lost tone or a stale code cannot hold the channel (tone_stops and silence_fewest_ones cases)

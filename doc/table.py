@@ -199,26 +199,29 @@ PINS = (
 )
 
 
-def summary(root, run):
+def corner_rows(root, rows, what):
+    """Leading cells of each row, then min, typ and max over the corners, the unit and the row."""
     values = nominal(root / "savwake")
     body = []
-    for name, quantity, unit in SUMMARY:
+    for *lead, name, unit in rows:
         if name not in values:
-            raise SystemExit(f"summary: no value of {name} in the run")
-        body.append([quantity, *min_typ_max(values[name]), unit, name])
+            raise SystemExit(f"{what}: no value of {name} in the run")
+        body.append([*lead, *min_typ_max(values[name]), unit, name])
+    return body
+
+
+def summary(root, run):
+    rows = [(quantity, name, unit) for name, quantity, unit in SUMMARY]
     header = ["Quantity", "Min", "Typ", "Max", "Unit", "Row"]
-    return list_table(f"Summary over the corners, {run}", header, body, [40, 10, 10, 10, 10, 20])
+    return list_table(f"Summary over the corners, {run}", header, corner_rows(root, rows, "summary"),
+                      [40, 10, 10, 10, 10, 20])
 
 
 def pin_loads(root, run):
-    values = nominal(root / "savwake")
-    body = []
-    for pin, name, quantity, unit in PINS:
-        if name not in values:
-            raise SystemExit(f"pin loads: no value of {name} in the run")
-        body.append([pin, quantity, *min_typ_max(values[name]), unit, name])
+    rows = [(pin, quantity, name, unit) for pin, name, quantity, unit in PINS]
     header = ["Pin", "Quantity", "Min", "Typ", "Max", "Unit", "Row"]
-    return list_table(f"Pin loads, carrier bench, {run}", header, body, [12, 36, 9, 9, 9, 8, 17])
+    return list_table(f"Pin loads, carrier bench, {run}", header, corner_rows(root, rows, "pin loads"),
+                      [12, 36, 9, 9, 9, 8, 17])
 
 
 # figures of the model bench's log: name, label, format

@@ -12,7 +12,6 @@ module savwake_sar (
     output logic [4:0] sar_code
 );
 
-    logic       reset_stage;
     logic       sar_reset_n;
     logic       clk_stage;
     logic       clk_synced;
@@ -23,15 +22,11 @@ module savwake_sar (
     logic [4:0] result;
 
     // reset of the sar_clk domain
-    always_ff @(negedge sar_clk or negedge reset_n) begin
-        if (!reset_n) begin
-            reset_stage <= 1'b0;
-            sar_reset_n <= 1'b0;
-        end else begin
-            reset_stage <= 1'b1;
-            sar_reset_n <= reset_stage;
-        end
-    end
+    savwake_reset_sync reset_sync (
+        .clk    (sar_clk),
+        .rst_n  (reset_n),
+        .reset_n(sar_reset_n)
+    );
 
     // falling edge of clk
     always_ff @(negedge sar_clk or negedge sar_reset_n) begin

@@ -34,7 +34,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 
 The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 7109bba (2026-12-23), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists the parts of the SAR that are not yet built (the sardac block and the SAR register are), and one crossing row outside CI.
 
-The ook, calibration and noise benches carry the chain's own noise in transient, as a seeded source at the IC input sized from .noise (the calibration benches use the specification's 32 nV/rtHz, because d_cosim runs once a deck), and trim their levels from the noisy silent envelope. The source is a Verilog-A sequence of Gaussian samples every 1 us joined by straight lines (`benches/noise_sequence.va`), seeded from the run's seed, which sets no breakpoints and is flat within 0.5 dB up to the carrier band's 137 kHz pole. That noise is an estimate, since ngspice devices are silent in transient. The main_internal rows run the same pattern from a supply ramp with the on-chip levels of the levels block and no level from the bench. The logic rows come from `savwake_logic` in d_cosim around the model's envelope form with the chain's noise at its input (26 cases, each with its own expected result), from the Icarus reset test and from the OpenROAD flow.
+The ook, calibration and noise benches carry the chain's own noise in transient, as a seeded source at the IC input sized from .noise (the calibration benches use the specification's 32 nV/rtHz, because d_cosim runs once a deck), and trim their levels from the noisy silent envelope. The source is a Verilog-A sequence of Gaussian samples every 1 us joined by straight lines (`benches/noise_sequence.va`), seeded from the run's seed, which sets no breakpoints and is flat within 0.5 dB up to the carrier band's 137 kHz pole. That noise is an estimate, since ngspice devices are silent in transient. The main_internal rows run the same pattern from a supply ramp with the on-chip levels of the levels block and no level from the bench. The logic rows come from `savwake_logic` in d_cosim around the model's envelope form with the chain's noise at its input (25 cases, each with its own expected result), from the Icarus reset test and from the OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
