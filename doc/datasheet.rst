@@ -193,7 +193,7 @@ The carrier bench measures each pin's load at the three corners, at code 6 with 
 
 .. written by doc/table.py (pin loads), edit that script rather than this table
 
-.. list-table:: Pin loads, carrier bench, signoff run of commit 7109bba, 2026-12-23
+.. list-table:: Pin loads, carrier bench, signoff run of commit 1517654, 2026-12-23
    :header-rows: 1
    :widths: 12 36 9 9 9 8 17
 
@@ -406,55 +406,55 @@ The gain code runs from 0 to 6 in steps near 4 dB. The lower three steps raise v
      - 36.3
      - 38.4
      - 32.2
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - 1
      - 1
      - 0
      - 41.1
      - 43.2
      - 36.9
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - 2
      - 2
      - 0
      - 45.0
      - 47.2
      - 40.9
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - 3
      - 3
      - 0
      - 49.6
      - 51.5
      - 45.8
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - 4
      - 3
      - 1
      - 54.3
      - 56.3
      - 50.4
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - 5
      - 3
      - 2
      - 58.3
      - 60.3
      - 54.5
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - 6
      - 3
      - 3
      - 62.6
      - 64.5
      - 59.1
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
 
 .. end of gain codes
 
 .. figure:: gain_steps.png
 
-   Carrier-band gain against code at the three corners, extracted lna and cbamp, other blocks schematic. Signoff run of commit 7109bba, 2026-12-23.
+   Carrier-band gain against code at the three corners, extracted lna and cbamp, other blocks schematic. Signoff run of commit 1517654, 2026-12-23.
 
 Calibration
 ~~~~~~~~~~~
@@ -562,7 +562,7 @@ In the testbenches the logic runs in ngspice's d_cosim with Icarus Verilog, and 
 
 .. figure:: calibration.png
 
-   Calibration record at tt for 30 uV and 300 uV rms tones: env, the two reference levels and the gain code, whole circuit with the lna and cbamp extracted and the controller in d_cosim. At 30 uV code 6 already holds env between the levels. At 300 uV the code steps down to 1, one step every two clock periods. Both runs carry the chain's noise. Signoff run of commit 7109bba, 2026-12-23.
+   Calibration record at tt for 30 uV and 300 uV rms tones: env, the two reference levels and the gain code, whole circuit with the lna and cbamp extracted and the controller in d_cosim. At 30 uV code 6 already holds env between the levels. At 300 uV the code steps down to 1, one step every two clock periods. Both runs carry the chain's noise. Signoff run of commit 1517654, 2026-12-23.
 
 Electrical characteristics
 --------------------------
@@ -571,7 +571,7 @@ The summary gives the main figures as minimum, typical and maximum: min and max 
 
 .. written by doc/table.py (summary), edit that script rather than this table
 
-.. list-table:: Summary over the corners, signoff run of commit 7109bba, 2026-12-23
+.. list-table:: Summary over the corners, signoff run of commit 1517654, 2026-12-23
    :header-rows: 1
    :widths: 40 10 10 10 10 20
 
@@ -682,7 +682,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 64.56
      - 59.04
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - gain_range
      - carrier-band gain at code 6 over code 0, 40.6 kHz (schematic)
@@ -691,7 +691,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 26.14
      - 26.96
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - gain_monotonic
      - smallest gain step between adjacent codes 0 to 6; every step raises the gain (schematic)
@@ -700,7 +700,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 3.962
      - 3.992
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - input_noise
      - chain input-referred noise at the IC input, 40.6 kHz, tank resistance noiseless; .noise, core extracted once drawn
@@ -709,7 +709,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 23.38
      - 29.04
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - main_tt_swing
      - lowest mark envelope minus highest space envelope, whole circuit (transistors)
@@ -718,7 +718,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - main_tt_errors
      - bits of the 8-bit pattern decided wrongly by the comparator, whole circuit (transistors)
@@ -727,7 +727,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - main_swing
      - lowest mark envelope minus highest space envelope, whole circuit (transistors)
@@ -736,7 +736,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 1036
      - 194.6
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - main_errors
      - bits of the 8-bit pattern decided wrongly by the comparator, whole circuit (transistors)
@@ -745,7 +745,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0
      - 0
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - comparator_offset (30 samples)
      - input offset before trim, mean plus and minus three sigma over fixed-seed mismatch samples (transistors)
@@ -754,7 +754,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - opamp_phase_margin
      - loop-gain phase margin of the baseband op-amp in its feedback network, loaded by the comparator (transistors)
@@ -763,7 +763,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 72.72
      - 63.09
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - reference_buffer_phase_margin
      - loop-gain phase margin of the vref_bb reference buffer in its baseband load, from a loop-gain probe, not from a step (transistors)
@@ -772,7 +772,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 73.14
      - 73.41
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - startup
      - from the end of a 100 us supply ramp, all nodes starting at 0 V, until env and every capacitively coupled gate of the vgas and mixer stay within 10 mV of their idle operating point (transistors)
@@ -781,7 +781,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.709
      - 0.511
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - calibration_30uv_settle
      - 30 uV rms preamble tone: from calibration start to the last code change, the code then held to the end of the run
@@ -790,7 +790,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - calibration_30uv_window
      - 30 uV rms tone: envelope after settling, the lesser of its distance above the slice level and below the overload level
@@ -799,7 +799,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - calibration_300uv_settle
      - 300 uV rms preamble tone: from calibration start to the last code change, the code then held to the end of the run
@@ -808,7 +808,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - calibration_300uv_window
      - 300 uV rms tone: envelope after settling, the lesser of its distance above the slice level and below the overload level
@@ -817,7 +817,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - supply_current
      - mean current from the 1.8 V supply with no signal, comparator clocked, bench bias current included; from a transient
@@ -826,7 +826,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - model_agreement
      - magnitude of the difference between the Verilog-A model and the transistors on carrier-band gain at 40.6 kHz, code 6
@@ -835,7 +835,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.0394
      - 0.0166
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - sensitivity
      - estimated input for 10 dB output SNR, from .noise and the model (an estimate: ngspice has no periodic noise)
@@ -844,7 +844,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 6.524
      - 9.288
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met (stretch row, gates nothing)
    * - logic_bench
      - failed checks of the self-checking calibration bench around the receiver model
@@ -853,7 +853,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - logic_reset
      - outputs still unknown after reset in the Icarus reset test
@@ -862,7 +862,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - logic_setup_slack
      - worst setup slack of the routed calibration logic at the slow and fast corners, 5% derate
@@ -871,16 +871,16 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - logic_hold_slack
      - worst hold slack of the routed calibration logic at the slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.1146
+     - 0.1191
      -
      -
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - logic_route
      - routing and antenna violations of the routed calibration logic
@@ -889,7 +889,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
 
 .. list-table:: Design rows of the project
@@ -912,7 +912,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - main_errors_mismatch (3 samples)
      - bits decided wrongly with fixed-seed mismatch, levels trimmed to each sample's own V0
@@ -921,7 +921,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - main_internal_swing
      - the main function with the on-chip levels, from a supply ramp, chain noise in transient: lowest mark envelope minus highest space envelope (transistors)
@@ -930,7 +930,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 1046
      - 197.4
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - main_internal_errors
      - the main function with the on-chip levels, from a supply ramp, chain noise in transient: bits decided wrongly (transistors)
@@ -939,7 +939,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0
      - 0
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - main_phase25_errors
      - bits decided wrongly with the pattern 0.25 ms after a clock-aligned start, chain noise in transient (transistors)
@@ -948,7 +948,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - main_phase50_errors
      - bits decided wrongly with the pattern 0.5 ms after a clock-aligned start, chain noise in transient (transistors)
@@ -957,7 +957,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - main_phase75_errors
      - bits decided wrongly with the pattern 0.75 ms after a clock-aligned start, chain noise in transient (transistors)
@@ -966,7 +966,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - mixer_noise_ratio
      - amplifier noise at the mixer input, 1 kHz to 10 MHz, over the 30 uV signal there, code 6
@@ -975,7 +975,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.2469
      - 0.326
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - overload_headroom
      - upper limit of env less the overload level set 0.9 V above the noisy silent mean and 20 mV of comparator offset; chain noise in transient, an estimate sized from .noise
@@ -984,7 +984,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 180.4
      - 370.6
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - slice_noise_margin
      - on-chip slice level above the noisy silent envelope's mean, in standard deviations of that envelope; chain noise in transient, an estimate sized from .noise
@@ -993,7 +993,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 6.247
      - 22.2
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - mixer_tail_margin
      - mixer tail drain-source voltage over its saturation voltage
@@ -1002,7 +1002,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 133.9
      - 104.2
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - lna_tail_margin
      - lna tail drain-source voltage over its saturation voltage, with the floating source across the tank
@@ -1011,7 +1011,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 244.3
      - 215.8
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - lna_input_bias
      - lna gate common mode less vcm_in, with the floating source across the tank
@@ -1020,7 +1020,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0
      - 0
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - input_resistance
      - differential IC input resistance at 40.6 kHz, parallel form; 3.6 MOhm takes 1% off the tank's 36.3 kOhm
@@ -1029,7 +1029,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 8.567
      - 8.548
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - input_capacitance
      - differential IC input capacitance at 40.6 kHz, parallel form; 15 pF is 1% of the tank's 1.55 nF
@@ -1038,7 +1038,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 3.782
      - 3.313
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - ibias_compliance
      - ibias pin voltage at 500 nA; at most 0.9 V leaves a source from vdd 0.8 V at 1.7 V
@@ -1047,7 +1047,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.6472
      - 0.5715
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - env_output_impedance
      - env's output impedance at 250 Hz with the comparator and levels block on it; a 1 MOhm load then takes under 1% of the envelope
@@ -1056,7 +1056,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 3553
      - 6804
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - level_pin_current
      - larger input current of the vslice and vovl pins; a 10 kOhm source then drops under 10 uV
@@ -1065,7 +1065,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.00472
      - 0.004904
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - envelope_ripple
      - 81.2 kHz ripple on env in a mark, peak to peak, comparator kickback left out
@@ -1074,7 +1074,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 2.627
      - 1.567
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - mismatch_carrier_gain (30 samples)
      - carrier-band gain at code 6 with fixed-seed mismatch; 55.0 dB is the gain at which the ff_hot ook swing (205.8 mV at 59.1 dB, run of 8c12891) falls to 80 mV by the square law
@@ -1083,7 +1083,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      - 58.09 to 59.98
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - mismatch_v0 (30 samples)
      - no-signal envelope V0 with fixed-seed mismatch
@@ -1092,7 +1092,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.4737 to 0.5749
      - 0.5486 to 0.6277
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - comparator_offset_corners (10 samples)
      - comparator offset at the slice level, 3 sigma about the mean over fixed-seed samples
@@ -1101,7 +1101,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - \-7.554 to 10.05
      - \-10.65 to 14.65
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - comparator_offset_overload (10 samples)
      - comparator offset at the overload level, 3 sigma about the mean over fixed-seed samples
@@ -1110,7 +1110,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - bias_unit
      - unit current of the nb rail, which every tail multiplies
@@ -1119,7 +1119,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 95.97
      - 106.6
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - lna_gain
      - lna gain at 40.6 kHz, loaded by the cbamp
@@ -1128,7 +1128,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 22.35
      - 19.74
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - cbamp_gain
      - cbamp gain at 40.6 kHz after the followers, loaded by vga1
@@ -1137,7 +1137,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 15.83
      - 13.8
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - cbamp_pole
      - band-limiting pole of the cbamp loads
@@ -1146,7 +1146,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 110.7
      - 173.2
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - vga_range
      - gain of one vga at setting 3 over setting 0, 40.6 kHz
@@ -1155,7 +1155,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 13.08
      - 13.7
      - extracted cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - vga_highpass
      - high-pass corner of the vga input coupling
@@ -1164,7 +1164,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 3.041
      - 1.641
      - extracted cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - mixer_a2
      - mixer conversion gain, differential output current over the mean square of the input; 40 uA/V2 at typical less the quarter that 70 C takes
@@ -1173,7 +1173,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 60.74
      - 37.28
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - opamp_gain
      - open-loop gain of the baseband op-amp
@@ -1182,7 +1182,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 84.99
      - 82.08
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - bbfb_pole
      - main envelope pole of the baseband network
@@ -1191,7 +1191,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 573.9
      - 869
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - comparator_decision
      - time from the clock edge to a decision on 5 mV at the slice level
@@ -1200,7 +1200,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.058
      - 0.043
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - refmux_settle
      - time for the reference to come within 1 mV of the overload level after ref_sel rises
@@ -1209,7 +1209,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.3454
      - 0.1714
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - levels_slice_offset
      - vslice_int above the silent mean of env after acquisition, clock running
@@ -1218,7 +1218,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 57.6
      - 63.17
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - levels_ovl_gap
      - vovl_int above vslice_int after acquisition
@@ -1227,7 +1227,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 731.1
      - 820.3
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - levels_ovl_top
      - op-amp upper limit (highest output at 60 dB of incremental gain) above vovl_int
@@ -1236,7 +1236,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 260.4
      - 275
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - levels_acquire
      - time for the tracked level to cover 63% of a 30 mV step of env with acquire high
@@ -1245,7 +1245,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.2604
      - 0.2068
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - levels_track_tau
      - time constant of the slow track, from 20 ms of env 0.3 V above the level, silent drift removed
@@ -1254,7 +1254,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.8544
      - 0.7379
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - levels_hold_drift
      - change of the held level over 370 ms with acquire and track low, a 90 ms tone included
@@ -1263,7 +1263,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.0377
      - 1.463
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - levels_current
      - supply current of the levels block while tracking, clock running
@@ -1272,7 +1272,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - sardac_dnl
      - largest step error over the 32 trial levels after one sample, references from the taps and from the pins
@@ -1281,7 +1281,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.006245
      - 0.007141
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - sardac_inl
      - largest trial level error against the line through codes 0 and 31, references from the taps and from the pins
@@ -1290,7 +1290,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0.02961
      - 0.05052
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - sardac_env_kick
      - env less its value before sampling, at the next rising edge of clk 0.45 ms after sample falls
@@ -1299,7 +1299,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 0
      - 0
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - sardac_top_settle
      - time for top to come within 0.1 LSB of its level after the msb step, references from the taps
@@ -1308,7 +1308,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - 2.341
      - 1.682
      - schematic
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - model_envelope_error
      - the model's envelope step of a 30 uV rms tone at code 6 over the transistors', chain noise in both from .noise; the vga law fitted at 60 mV peak out
@@ -1317,7 +1317,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      - \-0.4791
      - 0.01382
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
    * - envelope_model_error
      - envelope form of the model, which the logic bench runs, against its carrier form: envelope step of a 30 uV rms tone at code 6 with the chain's noise
@@ -1326,7 +1326,7 @@ The Netlist column says what the testbench simulated. Every block is simulated a
      -
      -
      - extracted lna and cbamp
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
      - met
 
 .. end of characteristics
@@ -1335,11 +1335,11 @@ The 30 uV calibration settles in 0 ms because code 6 already holds its envelope 
 
 .. figure:: ook_envelope.png
 
-   Envelope of the 8-bit pattern 01011100 at 30 uV rms and code 6 at the three corners, with the chain's noise, and the comparator's decisions at tt, whole circuit with the lna and cbamp extracted. The pattern starts at 4 ms. The bench sets its levels from the mean of env between 1 and 3 ms, so the decisions before 3 ms compare env with an unfinished level. Signoff run of commit 7109bba, 2026-12-23.
+   Envelope of the 8-bit pattern 01011100 at 30 uV rms and code 6 at the three corners, with the chain's noise, and the comparator's decisions at tt, whole circuit with the lna and cbamp extracted. The pattern starts at 4 ms. The bench sets its levels from the mean of env between 1 and 3 ms, so the decisions before 3 ms compare env with an unfinished level. Signoff run of commit 1517654, 2026-12-23.
 
 .. figure:: input_noise.png
 
-   Input-referred noise density against frequency at code 6, from the IC input to the mixer input, with the tank resistance noiseless, lna and cbamp extracted. The output noise of the noise testbench is referred to its source by ngspice and brought to the IC input by the transfer of the tank and the lna input, computed from their element values. At 40.6 kHz the curves agree with the testbench's input_noise figure within 1%. Signoff run of commit 7109bba, 2026-12-23.
+   Input-referred noise density against frequency at code 6, from the IC input to the mixer input, with the tank resistance noiseless, lna and cbamp extracted. The output noise of the noise testbench is referred to its source by ngspice and brought to the IC input by the transfer of the tank and the lna input, computed from their element values. At 40.6 kHz the curves agree with the testbench's input_noise figure within 1%. Signoff run of commit 1517654, 2026-12-23.
 
 Behavioural model
 -----------------
@@ -1377,7 +1377,7 @@ The model bench also prints two estimates from the same terms. decision_sensitiv
 
 .. written by doc/table.py (estimates), edit that script rather than this table
 
-.. list-table:: Estimates from .noise and the square law, model bench, signoff run of commit 7109bba, 2026-12-23
+.. list-table:: Estimates from .noise and the square law, model bench, signoff run of commit 1517654, 2026-12-23
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -1427,127 +1427,127 @@ The logic bench runs ``savwake_logic`` in d_cosim around the envelope form at tt
      - the default word with 3 compared samples turned to tone, max_errors 3
      - calibrations=1 wake=1 wake_by_ms<=96
      - 1 calibration, code 6, settled in 0.0 ms, 307 mV inside the levels, wake at 94.0 ms
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - errors_over_limit
      - the default word with 4 compared samples turned to tone, max_errors 3
      - calibrations=1 wake=0
      - 1 calibration, code 6, settled in 0.0 ms, 311 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - interferer
      - continuous 30 uV rms interferer through one hold timeout, then a 100 uV packet, on-chip levels
      - wake=1 wake_by_ms<=386
      - 2 calibrations, code 6, settled in 0.0 ms, then code 6, wake at 378.0 ms
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - late_tone
      - 300 uV rms tone that starts 10 ms after the logic leaves reset
      - calibrations=1 code=1 overload=0 settle_ms<=16 window=1 wake=0
      - 1 calibration, code 1, settled in 11.3 ms, 331 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - on_overload
      - tone whose envelope at code 6 sits on the overload level
      - calibrations=1 code=5..6 overload=0 settle_ms<=16 wake=0
      - 1 calibration, code 5, settled in 3.3 ms, 365 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - packet_10uv
      - packet at 10 uV rms, the default word behind 24 ms of preamble
      - calibrations=1 code=6 wake=1 wake_by_ms<=96
      - 1 calibration, code 6, settled in 0.0 ms, -5 mV inside the levels, wake at 93.0 ms
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - packet_300uv
      - packet at 300 uV rms
      - calibrations=1 code=1 wake=1 wake_by_ms<=96
      - 1 calibration, code 1, settled in 11.3 ms, 120 mV inside the levels, wake at 93.0 ms
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - packet_30uv
      - packet at 30 uV rms
      - calibrations=1 code=6 wake=1 wake_by_ms<=96
      - 1 calibration, code 6, settled in 0.0 ms, 297 mV inside the levels, wake at 94.0 ms
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - packet_3mv
      - packet at 3 mV rms, calibration ends with overload at code 0
      - calibrations=1 code=0 overload=1 wake=1 wake_by_ms<=96
      - 1 calibration, code 0 with overload, settled in 13.3 ms, 363 mV inside the levels, wake at 94.0 ms
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - recal_in_calibration
      - recal during the calibration of a 300 uV rms tone
      - calibrations=1 code=1 overload=0 listen_at_ms=15.3 wake=0
      - 1 calibration, code 1, settled in 20.3 ms, 331 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - reset_in_packet
      - reset for 0.1 ms in the middle of a packet at 30 uV rms
      - wake=0
      - 2 calibrations, code 6, settled in 0.0 ms, 299 mV inside the levels, then code 6, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - silence
      - silence after reset
      - calibrations=0 wake=0
      - 0 calibrations, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - silence_fewest_ones
      - silence after a 4 ms tone forces a calibration, word 0x000F, 12 samples from silence
      - calibrations=1 wake=0 listen_at_ms=120
      - 1 calibration, code 6, settled in 0.0 ms, -43 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - tone_100uv
      - 100 uV rms preamble tone, above the overload level at code 4
      - calibrations=1 code=3 overload=0 settle_ms<=16 window=1 wake=0
      - 1 calibration, code 3, settled in 8.3 ms, 255 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - tone_10uv
      - 10 uV rms preamble tone, 61 mV above the silent mean at code 6
      - calibrations=1 code=6 overload=0 settle_ms<=16 window=1 wake=0
      - 1 calibration, code 6, settled in 0.0 ms, 24 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - tone_1mv
      - 1 mV rms tone, too large for code 0
      - calibrations=1 code=0 overload=1 settle_ms<=16 above_ovl=1 wake=0
      - 1 calibration, code 0 with overload, settled in 13.3 ms, -162 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - tone_300uv
      - 300 uV rms preamble tone
      - calibrations=1 code=1 overload=0 settle_ms<=16 window=1 wake=0
      - 1 calibration, code 1, settled in 11.3 ms, 330 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - tone_30uv
      - 30 uV rms preamble tone
      - calibrations=1 code=6 overload=0 settle_ms<=16 window=1 wake=0
      - 1 calibration, code 6, settled in 0.0 ms, 320 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - tone_3mv
      - 3 mV rms tone, too large for code 0
      - calibrations=1 code=0 overload=1 settle_ms<=16 above_ovl=1 wake=0
      - 1 calibration, code 0 with overload, settled in 13.3 ms, -259 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - tone_fewest_zeros
      - continuous 30 uV rms tone, word 0x0FFF, 12 samples from the tone
      - calibrations=1 code=6 wake=0
      - 1 calibration, code 6, settled in 0.0 ms, 310 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - tone_stops
      - 300 uV rms tone that stops 4 ms into the calibration, then silence until the return to LISTEN
      - calibrations=1 overload=0 wake=0 listen_at_ms=118
      - 1 calibration, code 4, settled in 5.3 ms, -92 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - two_packets
      - a packet at 300 uV rms, wake_clr, then a packet at 30 uV rms that calibrates afresh
      - calibrations=2 code=1 code2=6 wake_end=1
      - 2 calibrations, code 1, settled in 11.3 ms, 112 mV inside the levels, then code 6, wake at 93.0 ms
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - wake_clear
      - one-period wake_clr pulse after a packet at 30 uV rms
      - calibrations=1 wake=1 wake_end=0 listen_at_ms=103.3
      - 1 calibration, code 6, settled in 0.0 ms, 286 mV inside the levels, wake at 94.0 ms
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - word_shifted
      - the default word one bit late behind the preamble, 3 samples from the word at best, max_errors 2
      - calibrations=1 wake=0
      - 1 calibration, code 6, settled in 0.0 ms, 300 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - word_wrong
      - packet of another word, 0x0F53, 12 samples from the default word at best
      - calibrations=1 wake=0
      - 1 calibration, code 6, settled in 0.0 ms, 298 mV inside the levels, no wake
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
 
 .. end of logic cases
 
@@ -1575,14 +1575,14 @@ The lna and cbamp are drawn by ``layout/draw.py`` with gdstk. The lna input pair
      - no violation
      - 17 devices and 8 ports match
      - 21.32 / 22.36 / 19.74
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
    * - cbamp
      - 11641
      - 262
      - no violation
      - 16 devices and 7 ports match
      - 15.13 / 15.81 / 13.82
-     - signoff run of commit 7109bba, 2026-12-23
+     - signoff run of commit 1517654, 2026-12-23
 
 .. end of layout
 

@@ -237,4 +237,4 @@ Looser XSPICE time-step tolerance
    ngspice lowers trtol to 1 whenever XSPICE devices are present. With `set xtrtol=7` the cal_30uv deck stopped with "time reversal in Icarus Shim VPI" at 8 ms (tt), so the d_cosim decks keep the default, at 211 s of CPU for cal_30uv at tt.
 
 CI over its CPU budget
-   The clean-clone CI run of 7109bba took 9,346 s of CPU against the 8,000 s allowed, with nothing else running on the machine. The run of ed07b99, with nearly the same benches, had measured 7,794 s while other simulations shared the machine. The growth since 80b31ba (6,580 s) comes mostly from the model bench's transistor envelope-step transient, about 55 s of CPU a corner, which the planted fault mixer_from_vga1 runs a second time at every corner. No row, corner or sample has been dropped for it. The remedies are still open: moving the step comparison into a bench of its own, so that the fault does not repeat it, saves about 100 s, and the larger parts are the ook, ook_internal, phase and calibration decks.
+   The clean-clone CI runs of 7109bba and 1517654 took 9,346 s and 10,636 s of CPU against the 8,000 s allowed, each with nothing else running on the machine and with the same benches. The run of ed07b99, with nearly the same benches, had measured 7,794 s while other simulations shared the machine. The growth since 80b31ba (6,580 s) comes mostly from the model bench's transistor envelope-step transient, about 55 s of CPU a corner, which the planted fault mixer_from_vga1 runs a second time at every corner. No row, corner or sample has been dropped for it. The remedies are still open: moving the step comparison into a bench of its own, so that the fault does not repeat it, saves about 100 s, and the larger parts are the ook, ook_internal, phase and calibration decks.

@@ -32,7 +32,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 7109bba (2026-12-23), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists the parts of the SAR that are not yet built (the sardac block and the SAR register are), and one crossing row outside CI.
+The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 1517654 (2026-12-23), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists the parts of the SAR that are not yet built (the sardac block and the SAR register are), and one crossing row outside CI.
 
 The ook, calibration and noise benches carry the chain's own noise in transient, as a seeded source at the IC input sized from .noise (the calibration benches use the specification's 32 nV/rtHz, because d_cosim runs once a deck), and trim their levels from the noisy silent envelope. The source is a Verilog-A sequence of Gaussian samples every 1 us joined by straight lines (`benches/noise_sequence.va`), seeded from the run's seed, which sets no breakpoints and is flat within 0.5 dB up to the carrier band's 137 kHz pole. That noise is an estimate, since ngspice devices are silent in transient. The main_internal rows run the same pattern from a supply ramp with the on-chip levels of the levels block and no level from the bench. The logic rows come from `savwake_logic` in d_cosim around the model's envelope form with the chain's noise at its input (25 cases, each with its own expected result), from the Icarus reset test and from the OpenROAD flow.
 
@@ -60,7 +60,7 @@ The ook, calibration and noise benches carry the chain's own noise in transient,
 | logic_bench | at most 0 | 0 |  |  | met |
 | logic_reset | at most 0 | 0 |  |  | met |
 | logic_setup_slack | at least 0 ns | 7627 |  |  | met |
-| logic_hold_slack | at least 0 ns | 0.1146 |  |  | met |
+| logic_hold_slack | at least 0 ns | 0.1191 |  |  | met |
 | logic_route | at most 0 | 0 |  |  | met |
 
 The 30 uV tone settles in 0 ms because code 6 already holds its envelope between the two levels. The 300 uV tone steps the code from 6 to 1, one step every two clock periods; around the model's envelope form the same tone settles at code 1 too, since the model's vga has the gain rise of its diode loads. The logic slack figures are the worse of the slow and fast corners. Setup slack is now set by the SAR register's outputs, which must be valid within a quarter of a sar_clk period. The supply bench, the loop benches and the comparator benches contain no lna or cbamp, so their figures are schematic only. The comparator offset rows give the mean less and plus three sigma. A comparator offset run ends at its first low decision; that changes ngspice's time steps, and with them which of two neighbouring 0.5 mV ramp steps a sample first reads low on, so some samples moved by 0.5 to 3.5 mV against the earlier full-length runs and the 3-sigma figures by up to 4 mV.
@@ -139,11 +139,11 @@ The extracted core gains about 1 dB at ff_hot and loses 0.9 nV/rtHz of noise the
 
 ### Run time
 
-CI took 1,513 s of wall time on eight cores and 9,346 s of CPU (user time, `.ci/run` under `/usr/bin/time` on a clean clone of commit 7109bba, all three configurations and their planted faults, nothing else running on the machine). That is over the 8,000 s that CI may take. The run of ed07b99 measured 7,794 s for nearly the same work while other simulations shared the machine, which suggests that a run's user time on this machine moves by well over 10% with the machine's load. The channel's rows took 992 s of wall time and its six planted faults 480 s. Three of the faults run the whole logic bench again, and mixer_from_vga1 runs the model bench again at every corner, whose transistor envelope-step transient takes about 55 s of CPU a corner. The largest parts are the six ook runs, the three ook_internal runs, the 60 comparator offset runs, the two calibration decks, the three phase decks, the model bench and the logic bench, which took 343 s of CPU (`/usr/bin/time`, the bench alone at tt on the code of de8f0a8, four cases at a time). A machine with two cores would take about 80 minutes.
+CI took 1,673 s of wall time on eight cores and 10,636 s of CPU (user time, `.ci/run` under `/usr/bin/time` on a clean clone of commit 1517654, all three configurations and their planted faults, nothing else running on the machine). That is over the 8,000 s that CI may take. The same benches took 9,346 s in the run of 7109bba, also alone on the machine, and nearly the same work 7,794 s in the run of ed07b99, while other simulations shared the machine, so a run's user time on this machine moves by well over 10% from run to run. The channel's rows took 1,186 s of wall time and its six planted faults 434 s. Three of the faults run the whole logic bench again, and mixer_from_vga1 runs the model bench again at every corner, whose transistor envelope-step transient takes about 55 s of CPU a corner. The largest parts are the six ook runs, the three ook_internal runs, the 60 comparator offset runs, the two calibration decks, the three phase decks, the model bench and the logic bench, which took 343 s of CPU (`/usr/bin/time`, the bench alone at tt on the code of de8f0a8, four cases at a time). A machine with two cores would take about 90 minutes.
 
 ### Estimates
 
-The model bench prints two estimates beside the specified sensitivity, both from .noise of the transistor chain and the model's square law (CI run of 7109bba). decision_sensitivity_uv is the tank level at which a mark falls below the specification's 40 mV slice plus the comparator offset's 20 mV limit in 1e-3 of its decisions: 13.0, 10.0 and 20.6 uV rms at tt, ss_cold and ff_hot, so at ff_hot the decision sensitivity misses the thesis's 19 uV. false_wakes_per_hour in silence, for the default word 0x0F35 and max_errors 3 at the 40 mV slice, is below 1e-90 at every corner; false calibrations come about 1.3e-12, 1.5e-3 and 1.6e-68 times an hour. The silent envelope's spread behind these is 6.58, 9.75 and 3.12 mV from .noise, against 6.31, 9.31 and 2.94 mV in the transient noise bench.
+The model bench prints two estimates beside the specified sensitivity, both from .noise of the transistor chain and the model's square law (CI run of 1517654). decision_sensitivity_uv is the tank level at which a mark falls below the specification's 40 mV slice plus the comparator offset's 20 mV limit in 1e-3 of its decisions: 13.0, 10.0 and 20.6 uV rms at tt, ss_cold and ff_hot, so at ff_hot the decision sensitivity misses the thesis's 19 uV. false_wakes_per_hour in silence, for the default word 0x0F35 and max_errors 3 at the 40 mV slice, is below 1e-90 at every corner; false calibrations come about 1.3e-12, 1.5e-3 and 1.6e-68 times an hour. The silent envelope's spread behind these is 6.58, 9.75 and 3.12 mV from .noise, against 6.31, 9.31 and 2.94 mV in the transient noise bench.
 
 ## Use
 
