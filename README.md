@@ -32,7 +32,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), and the project is lice
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 1517654 (2026-12-23), where all three configurations gave SIGNOFF PASS. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists the parts of the SAR that are not yet built (the sardac block and the SAR register are), and one crossing row outside CI.
+The figures below come from `signoff run` on every configuration in `signoff/`, in CI on a clean clone of commit 1517654 (2026-12-23), where all three configurations gave SIGNOFF PASS. CI on a clean clone of commit f3364d2 (2026-12-24), which changed the datasheet alone, gave SIGNOFF PASS again with the same figure in every table. In the channel's configuration the lna and cbamp are simulated from their extracted layout (C-only extraction), and every other block from its schematic with estimated wire loads; signoff reports such rows as "met on the schematic", because not every block is drawn. The model rows compare the Verilog-A model with the same netlists, and the logic rows come from Icarus and the OpenROAD flow. `signoff/pending` lists the parts of the SAR that are not yet built (the sardac block and the SAR register are), and one crossing row outside CI.
 
 The ook, calibration and noise benches carry the chain's own noise in transient, as a seeded source at the IC input sized from .noise (the calibration benches use the specification's 32 nV/rtHz, because d_cosim runs once a deck), and trim their levels from the noisy silent envelope. The source is a Verilog-A sequence of Gaussian samples every 1 us joined by straight lines (`benches/noise_sequence.va`), seeded from the run's seed, which sets no breakpoints and is flat within 0.5 dB up to the carrier band's 137 kHz pole. That noise is an estimate, since ngspice devices are silent in transient. The main_internal rows run the same pattern from a supply ramp with the on-chip levels of the levels block and no level from the bench. The logic rows come from `savwake_logic` in d_cosim around the model's envelope form with the chain's noise at its input (25 cases, each with its own expected result), from the Icarus reset test and from the OpenROAD flow.
 
@@ -139,7 +139,7 @@ The extracted core gains about 1 dB at ff_hot and loses 0.9 nV/rtHz of noise the
 
 ### Run time
 
-CI took 1,673 s of wall time on eight cores and 10,636 s of CPU (user time, `.ci/run` under `/usr/bin/time` on a clean clone of commit 1517654, all three configurations and their planted faults, nothing else running on the machine). That is over the 8,000 s that CI may take. The same benches took 9,346 s in the run of 7109bba, also alone on the machine, and nearly the same work 7,794 s in the run of ed07b99, while other simulations shared the machine, so a run's user time on this machine moves by well over 10% from run to run. The channel's rows took 1,186 s of wall time and its six planted faults 434 s. Three of the faults run the whole logic bench again, and mixer_from_vga1 runs the model bench again at every corner, whose transistor envelope-step transient takes about 55 s of CPU a corner. The largest parts are the six ook runs, the three ook_internal runs, the 60 comparator offset runs, the two calibration decks, the three phase decks, the model bench and the logic bench, which took 343 s of CPU (`/usr/bin/time`, the bench alone at tt on the code of de8f0a8, four cases at a time). A machine with two cores would take about 90 minutes.
+CI took 1,673 s of wall time on eight cores and 10,636 s of CPU (user time, `.ci/run` under `/usr/bin/time` on a clean clone of commit 1517654, all three configurations and their planted faults, nothing else running on the machine). That is over the 8,000 s that CI may take. The same benches took 9,346 s in the run of 7109bba, also alone on the machine, and nearly the same work 7,794 s in the run of ed07b99, while other simulations shared the machine, so a run's user time on this machine moves by well over 10% from run to run. The channel's rows took 1,186 s of wall time and its six planted faults 434 s. Three of the faults run the whole logic bench again, and mixer_from_vga1 runs the model bench again at every corner, whose transistor envelope-step transient takes about 55 s of CPU a corner. The largest parts are the six ook runs, the three ook_internal runs, the 60 comparator offset runs, the two calibration decks, the three phase decks, the model bench and the logic bench, which took 343 s of CPU (`/usr/bin/time`, the bench alone at tt on the code of de8f0a8, four cases at a time). A machine with two cores would take about 90 minutes. The run of f3364d2 took 1,308 s of wall time and 7,991 s of CPU, also alone on the machine, just under the budget with no bench changed, so the budget is not held with any margin.
 
 ### Estimates
 
