@@ -348,7 +348,7 @@ Application circuit
                                                            +--------------------+
                                                                 clk <- 1 kHz from the microcontroller
 
-The film, the 10 mH inductor and the 0.41 nF capacitor all sit in parallel across inp and inn, off chip, and resonate at 40.6 kHz with a Q of 14 (36.3 kOhm, the film's own loss). No part of the tank returns to ground: the channel sets the input common mode at about 0.7 V inside. The bias source is a current of 500 nA from vdd into ibias; any source with the compliance of the pin loads table will do, and the benches use an ideal one that ramps with vdd. clk is the microcontroller's 1 kHz clock, from a divider of its 32.768 kHz crystal or another source that stays within 1 kHz. With ext_levels high the two reference levels come from the pins, and they must stay 40 mV and 0.9 V above the silent envelope's mean Vs over supply and temperature. A trim made once does not hold. Levels trimmed at 27 C and 1.8 V read every space as a mark at 0 C and 1.9 V, at every process corner, because Vs follows the supply and the noise pedestal grows towards the cold end (Crossings, "Drift of a single trim", run of a28a1ff). With ext_levels low the levels block follows Vs on chip, and the pins may be left tied to vss. ``savwake_logic`` drives the gain, ref_sel, track and acquire pins and takes dout; its recal, wake_clr, wake_word and max_errors come from the microcontroller, and wake is its interrupt.
+The film, the 10 mH inductor and the 0.41 nF capacitor all sit in parallel across inp and inn, off chip, and resonate at 40.6 kHz with a Q of 14 (36.3 kOhm, the film's own loss). No part of the tank returns to ground: the channel sets the input common mode at about 0.7 V inside. The bias source is a current of 500 nA from vdd into ibias; any source with the compliance of the pin loads table will do, and the benches use an ideal one that ramps with vdd. clk is the microcontroller's 1 kHz clock, from a divider of its 32.768 kHz crystal or another source that stays within 1 kHz. With ext_levels high the two reference levels come from the pins, and they must stay 40 mV and 0.9 V above the silent envelope's mean Vs over supply and temperature. A trim made once does not hold. Levels trimmed at 27 C and 1.8 V read every space as a mark at 0 C and 1.9 V, at every process corner, because V0 follows the supply and the noise pedestal grows towards the cold end (Crossings, "Drift of a single trim", run of a28a1ff). With ext_levels low the levels block follows Vs on chip, and the pins may be left tied to vss. ``savwake_logic`` drives the gain, ref_sel, track and acquire pins and takes dout; its recal, wake_clr, wake_word and max_errors come from the microcontroller, and wake is its interrupt.
 
 Power-up sequence
 ~~~~~~~~~~~~~~~~~
@@ -375,7 +375,7 @@ Reference levels
 
 The levels block makes the slice and overload levels on chip, from the envelope itself. A follower with a 1 pF output node drives a 20 pF MIM hold capacitor. While acquire is high, a transmission switch joins the two, and the follower's transconductance against that load gives a time constant near 0.2 ms. While only track is high, a 20 fF capacitor clocked by clk carries about a thousandth of the difference each period, a time constant of 0.74 to 0.85 s, so that the two tone decisions that start a calibration move the level by about 3 mV. With both low the level is held. Only p+ diffusion in wells at vdd touches the hold node, so junction leakage can only raise the held level, which makes the channel less sensitive but never deaf. A buffer drives a res_high_po divider from the held level up to vdd, whose taps give vslice_int at 0.050 and vovl_int at 0.69 of vdd less the level. A ratio keeps the slice offset free of the resistor corner. The block draws about 76 nA at tt.
 
-At the three sign-off corners the on-chip slice sits 57.6 to 63.2 mV above the silent envelope's mean (levels_slice_offset), which is 6.2 to 22.2 standard deviations of the noisy silent envelope (slice_noise_margin, 9.31 mV at ss_cold), where the bench's 40 mV slice gives 4.3 (signoff run of commit 1517654). These figures come from a chip without mismatch, and no testbench simulates the levels block's mismatch. At ff, 0 C and 1.9 V, where the carrier gain is the highest of the crossings, the spread grows to 12.5 mV and the slice gives 5.07 standard deviations, which misses the 6 of slice_noise_margin (Crossings, run of fece6c2). That case stays open. The overload level sits at least 0.6 V above the slice and at least 0.1 V below the op-amp's upper limit. ext_levels selects between these levels and the pins in refmux, ahead of ref_sel.
+At the three sign-off corners the noise testbench, with the whole channel and its noise, puts the on-chip slice 6.2 to 22.2 standard deviations of the noisy silent envelope above that envelope's mean (slice_noise_margin, 9.31 mV at ss_cold), where the bench's 40 mV slice gives 4.3. The levels testbench, which drives the block from a noiseless envelope, gives a slice offset of 57.6 to 63.2 mV (levels_slice_offset). Both come from the signoff run of commit 1517654 on a chip without mismatch, and no testbench simulates the levels block's mismatch. At ff, 0 C and 1.9 V, where the carrier gain is the highest of the crossings, the spread grows to 12.5 mV and the slice gives 5.07 standard deviations, which misses the 6 of slice_noise_margin (Crossings, run of fece6c2 at the looser truncation tolerance that was later taken back). That case stays open. The overload level sits at least 0.6 V above the slice and at least 0.1 V below the op-amp's upper limit. ext_levels selects between these levels and the pins in refmux, ahead of ref_sel.
 
 Noise in the transient testbenches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -139,7 +139,7 @@ The extracted core gains about 1 dB at ff_hot and loses 0.9 nV/rtHz of noise the
 
 ### Run time
 
-CI took 1,673 s of wall time on eight cores and 10,636 s of CPU (user time, `.ci/run` under `/usr/bin/time` on a clean clone of commit 1517654, all three configurations and their planted faults, nothing else running on the machine). That is over the 8,000 s that CI may take. The same benches took 9,346 s in the run of 7109bba, also alone on the machine, and nearly the same work 7,794 s in the run of ed07b99, while other simulations shared the machine, so a run's user time on this machine moves by well over 10% from run to run. The channel's rows took 1,186 s of wall time and its six planted faults 434 s. Three of the faults run the whole logic bench again, and mixer_from_vga1 runs the model bench again at every corner, whose transistor envelope-step transient takes about 55 s of CPU a corner. The largest parts are the six ook runs, the three ook_internal runs, the 60 comparator offset runs, the two calibration decks, the three phase decks, the model bench and the logic bench, which took 343 s of CPU (`/usr/bin/time`, the bench alone at tt on the code of de8f0a8, four cases at a time). A machine with two cores would take about 90 minutes. The run of f3364d2 took 1,308 s of wall time and 7,991 s of CPU, also alone on the machine, just under the budget with no bench changed, so the budget is not held with any margin.
+CI took 1,308 s of wall time on eight cores and 7,991 s of CPU (user time, `.ci/run` under `/usr/bin/time` on a clean clone of commit f3364d2, all three configurations and their planted faults, nothing else running on the machine). That is just under the 8,000 s that CI may take, with no margin. The same benches took 10,636 s in the run of 1517654 and 9,346 s in the run of 7109bba, also alone on the machine, so a run's user time on this machine moves by over 25% from run to run, and two of the three idle runs were over the budget. In the run of f3364d2 the channel's rows took 846 s of wall time and its six planted faults 420 s. Three of the faults run the whole logic bench again, and mixer_from_vga1 runs the model bench again at every corner, whose transistor envelope-step transient takes about 55 s of CPU a corner. The largest parts are the six ook runs, the three ook_internal runs, the 60 comparator offset runs, the two calibration decks, the three phase decks, the model bench and the logic bench, which took 343 s of CPU (`/usr/bin/time`, the bench alone at tt on the code of de8f0a8, four cases at a time). A machine with two cores would take at least half the CPU time, 67 to 89 minutes over these runs.
 
 ### Estimates
 
